@@ -1,0 +1,61 @@
+# gulrx build and checks
+
+CELLS := bias tia_core agc_branch postamp_pair postamp agc_detector agc_comparator test_dac
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlist stimuli tia tclk-stopped signoff test corners core lvs model testmode sweeps clean
+
+all: netlist
+
+# Netlist every leaf cell from its xschem schematic
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist $< >build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; exit 1)
+	@grep -q '^\.subckt $* ' $@ || (echo "xschem wrote no subcircuit for $*"; exit 1)
+
+# Regenerate the committed PRBS7 stimuli
+stimuli:
+	$(PYTHON) benches/stimuli.py tests/cases
+
+# Whole front end at typical, 40 uA and 1.2 mA p-p PRBS7
+tia: netlist
+	$(PYTHON) benches/run_tia.py
+
+# Same with TCLK held low
+tclk-stopped: netlist
+	$(PYTHON) benches/run_tia.py --tclk-stopped
+
+# Sign-off on every configuration
+signoff: netlist
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Unit tests of the measurement package
+test:
+	$(PYTHON) -m pytest -q tests/python
+
+corners:
+	@echo "make corners: not built yet (the corner and mismatch sweep outside signoff comes with the corner closure)"; exit 1
+
+core:
+	@echo "make core: not built yet (the Magic drawing of tia_core, agc_branch and postamp_pair)"; exit 1
+
+lvs:
+	@echo "make lvs: not built yet (needs the drawn core from make core)"; exit 1
+
+model:
+	@echo "make model: not built yet (the real-number SystemVerilog model)"; exit 1
+
+testmode:
+	@echo "make testmode: not built yet (needs the test sequencer)"; exit 1
+
+sweeps:
+	@echo "make sweeps: not built yet (long eye and AGC sweeps)"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+* gulrx top level
+
+.include ../build/netlist/bias.spice
+.include ../build/netlist/tia_core.spice
+.include ../build/netlist/agc_branch.spice
+.include ../build/netlist/postamp_pair.spice
+.include ../build/netlist/postamp.spice
+.include ../build/netlist/agc_detector.spice
+.include ../build/netlist/agc_comparator.spice
+.include ../build/netlist/test_dac.spice
+
+.subckt gulrx IN OUTP OUTN IREF TCLK TEST_EN TDO AGC_ACT VDD VSS VDDH
+
+* bias and TIA pair
+xbias IREF VDD VSS VBP VCAS VBT VLEV IBH IBC IBD bias
+xtia VBP VCAS IN TIA_OUT RIN REP_OUT VDD VSS tia_core
+xbranch VAGC IN TIA_OUT RIN REP_OUT VSS agc_branch
+
+* post-amplifier
+xpair TIA_OUT REP_OUT OUTP OUTN TAIL VSS postamp_pair
+xpost LPT LPR VBT OUTP OUTN TAIL VDD VSS postamp
+
+* AGC loop and its monitor
+xdet TIA_OUT REP_OUT TEST_EN VLEV IREF IBH VDD VDDH VSS LPT LPR VAGC agc_detector
+xcmp VAGC VLEV TCLK TEST_EN IBC AGC_ACT VDD VSS agc_comparator
+
+* test DAC, code held at 0 until the sequencer exists
+xdac IN VSS VSS VSS TEST_EN IBD VDD VSS test_dac
+
+* TDO held low until the sequencer exists
+xtdo TDO VDD VSS sg13g2_tielo
+
+.ends

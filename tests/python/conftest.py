@@ -1,0 +1,6 @@
+"""pytest setup for the measurement library."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))

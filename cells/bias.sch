@@ -113,3 +113,7 @@ C {sg13g2_pr/cap_cpara.sym} 1400 1100 0 0 {name=CW4 model=cparasitic C=5f spicep
 C {lab_pin.sym} 1400 1070 0 0 {name=lCW4a lab=VLEV}
 C {lab_pin.sym} 1400 1130 0 0 {name=lCW4b lab=VSS}
 T {level route} 1540 1080 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1320 0 0 {name=CB1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1290 0 0 {name=lCB1a lab=VDD}
+C {lab_pin.sym} 0 1350 0 0 {name=lCB1b lab=VBP}
+T {0.5 pF ties VBP to VDD at high frequency, so the bleed current ignores ripple} 140 1300 0 0 0.25 0.25 {}

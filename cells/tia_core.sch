@@ -73,16 +73,16 @@ C {sg13g2_pr/cap_cmim.sym} 1400 660 0 0 {name=CF2 model=cap_cmim w=3u l=3u m=1 s
 C {lab_pin.sym} 1400 630 0 0 {name=lCF2a lab=ROUT}
 C {lab_pin.sym} 1400 690 0 0 {name=lCF2b lab=RIN}
 T {replica of CF1} 1540 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MD1 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MD1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 0 {name=lMD1D lab=IN}
 C {lab_pin.sym} -20 880 0 1 {name=lMD1G lab=IN}
-C {lab_pin.sym} 20 910 0 0 {name=lMD1S lab=OUT}
+C {lab_pin.sym} 20 910 0 0 {name=lMD1S lab=DI1}
 C {lab_pin.sym} 20 880 0 0 {name=lMD1B lab=VSS}
-T {limiter across Rf, holds IN near 1.3 V with no supply} 140 860 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 880 0 0 {name=MD2 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {limiter into MI1, holds IN under 1 V with no supply or bias} 140 860 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 880 0 0 {name=MD2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 850 0 0 {name=lMD2D lab=RIN}
 C {lab_pin.sym} 680 880 0 1 {name=lMD2G lab=RIN}
-C {lab_pin.sym} 720 910 0 0 {name=lMD2S lab=ROUT}
+C {lab_pin.sym} 720 910 0 0 {name=lMD2S lab=DI2}
 C {lab_pin.sym} 720 880 0 0 {name=lMD2B lab=VSS}
 T {replica of MD1} 840 860 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 880 0 0 {name=CR model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}

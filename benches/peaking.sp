@@ -1,0 +1,37 @@
+peaking: transimpedance peaking at every AGC state
+
+.include ../spice/gulrx.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include bench_supplies.inc
+.include states.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set state = 0
+foreach level 0 20e-6 40e-6 60e-6 100e-6 150e-6 200e-6 250e-6 300e-6 400e-6 500e-6 600e-6
+  alter iph dc = $level
+  alter iph acmag = 1
+
+  * operating point of this state
+  op
+  let vagc = v(xdut.vagc)
+  let drop = (v(xdut.rep_out) - v(xdut.tia_out)) * 1e3
+  let across = v(in) - v(xdut.tia_out)
+  let ua = $level * 1e6
+  echo state_ua_$state = $&ua
+  echo vagc_v_$state = $&vagc
+  echo drop_mv_$state = $&drop
+  echo across_v_$state = $&across
+
+  * small-signal transimpedance of this state
+  ac dec 40 10e6 10e9
+  let zmag = abs(v(outp) - v(outn))
+  wrdata peaking_$state zmag
+  let next = $state + 1
+  set state = "$&next"
+  destroy all
+end
+.endc
+.end

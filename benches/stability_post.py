@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Loop margins from the stability sweep"""
+
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from gulrx_measure import read_wrdata
+from states_post import report
+
+REFERENCE_HZ = 50e6
+CAPACITANCE_HZ = 500e6
+ONSET_UA = 40.0
+
+
+def tia_margin(path):
+    """Phase margin of the equivalent two-pole loop from the closed-loop damping."""
+    data = read_wrdata(path, ["zmag", "zphase"])
+    frequency, magnitude, phase = data["frequency"], data["zmag"], np.degrees(data["zphase"])
+    reference = np.interp(math.log10(REFERENCE_HZ), np.log10(frequency), magnitude)
+    lag = np.interp(math.log10(REFERENCE_HZ), np.log10(frequency), phase) - phase
+    if lag.max() < 90:
+        raise ValueError(f"{path}: the response never lags 90 degrees")
+
+    # Read Q where the lag reaches 90 degrees
+    index = int(np.argmax(lag >= 90))
+    share = (90 - lag[index - 1]) / (lag[index] - lag[index - 1])
+    natural = 10 ** (math.log10(frequency[index - 1]) + share * math.log10(frequency[index] / frequency[index - 1]))
+    quality = np.interp(math.log10(natural), np.log10(frequency), magnitude) / reference
+    damping = 1 / (2 * quality)
+    margin = math.degrees(math.atan(2 * damping / math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)))
+    return margin, natural, quality
+
+
+def agc_margin(path):
+    """Crossover and phase margin from T = 1 / (j w C Z) - 1 at the integrator node."""
+    data = read_wrdata(path, ["zreal", "zimag"])
+    frequency = data["frequency"]
+    impedance = data["zreal"] + 1j * data["zimag"]
+    omega = 2 * math.pi * frequency
+
+    # Take the node capacitance where the loop has no gain left
+    probe = int(np.argmin(abs(frequency - CAPACITANCE_HZ)))
+    capacitance = (1 / (1j * omega[probe] * impedance[probe])).real
+    loop = 1 / (1j * omega * capacitance * impedance) - 1
+    gain = abs(loop)
+    if gain[0] < 1 or gain[-1] > 1:
+        raise ValueError(f"{path}: the loop gain does not cross unity inside the sweep")
+    index = int(np.argmax(gain < 1))
+    share = math.log(gain[index - 1]) / math.log(gain[index - 1] / gain[index])
+    crossover = frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** share
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    margin = 180 + np.interp(math.log10(crossover), np.log10(frequency), phase)
+    return margin, crossover, capacitance
+
+
+folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+rows = report(folder)
+tia_worst, agc_worst = None, None
+for index, row in enumerate(rows):
+    margin, natural, quality = tia_margin(folder / f"tia_{index}")
+    print(f"tia_pm_deg_{index} = {margin:.2f}")
+    print(f"state {index}: TIA f0 {natural / 1e9:.2f} GHz  Q {quality:.3f}  margin {margin:.1f} deg")
+    tia_worst = margin if tia_worst is None else min(tia_worst, margin)
+    if row["state_ua"] >= ONSET_UA:
+        margin, crossover, capacitance = agc_margin(folder / f"agc_{index}")
+        print(f"agc_pm_deg_{index} = {margin:.2f}")
+        print(f"agc_crossover_mhz_{index} = {crossover / 1e6:.3f}")
+        print(f"state {index}: AGC crossover {crossover / 1e6:.2f} MHz  margin {margin:.1f} deg  node {capacitance * 1e12:.2f} pF")
+        agc_worst = margin if agc_worst is None else min(agc_worst, margin)
+print(f"tia_pm_deg = {tia_worst:.2f}")
+print(f"agc_pm_deg = {agc_worst:.2f}")

@@ -21,12 +21,12 @@ C {lab_pin.sym} -20 0 0 1 {name=lMN0G lab=IREF}
 C {lab_pin.sym} 20 30 0 0 {name=lMN0S lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=lMN0B lab=VSS}
 T {50 uA diode, ten 5 uA units} 140 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MNP l=2u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MNP l=2u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=lMNPD lab=VBP}
 C {lab_pin.sym} 680 0 0 1 {name=lMNPG lab=IREF}
 C {lab_pin.sym} 720 30 0 0 {name=lMNPS lab=VSS}
 C {lab_pin.sym} 720 0 0 0 {name=lMNPB lab=VSS}
-T {65 uA for the bleed diode} 840 -20 0 0 0.25 0.25 {}
+T {80 uA for the bleed diode} 840 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPB l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 0 {name=lMPBD lab=VBP}
 C {lab_pin.sym} 1380 0 0 1 {name=lMPBG lab=VBP}
@@ -113,7 +113,11 @@ C {sg13g2_pr/cap_cpara.sym} 1400 1100 0 0 {name=CW4 model=cparasitic C=5f spicep
 C {lab_pin.sym} 1400 1070 0 0 {name=lCW4a lab=VLEV}
 C {lab_pin.sym} 1400 1130 0 0 {name=lCW4b lab=VSS}
 T {level route} 1540 1080 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1320 0 0 {name=CB1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1290 0 0 {name=lCB1a lab=VDD}
-C {lab_pin.sym} 0 1350 0 0 {name=lCB1b lab=VBP}
-T {0.5 pF ties VBP to VDD at high frequency, so the bleed current ignores ripple} 140 1300 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1320 0 0 {name=CB1 model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1290 0 0 {name=lCB1a lab=VBP}
+C {lab_pin.sym} 0 1350 0 0 {name=lCB1b lab=VDD}
+T {3 pF ties VBP to VDD at high frequency, so the bleed current ignores ripple} 140 1300 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 700 1320 0 0 {name=CB2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 1290 0 0 {name=lCB2a lab=VCAS}
+C {lab_pin.sym} 700 1350 0 0 {name=lCB2b lab=VSS}
+T {0.5 pF keeps VDD ripple off the cascode gates} 840 1300 0 0 0.25 0.25 {}

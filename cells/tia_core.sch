@@ -30,11 +30,11 @@ C {lab_pin.sym} 1420 30 0 0 {name=lMB1D lab=OUT}
 C {lab_pin.sym} 1380 0 0 1 {name=lMB1G lab=VBP}
 C {lab_pin.sym} 1420 -30 0 0 {name=lMB1S lab=VDD}
 C {lab_pin.sym} 1420 0 0 0 {name=lMB1B lab=VDD}
-T {20x bias diode, carries 1.3 mA} 1540 -20 0 0 0.25 0.25 {}
+T {20x bias diode, carries 1.6 mA, 0.3 mA of it into RL1} 1540 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=RL1 w=1u l=7.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 190 0 0 {name=lRL1a lab=VDD}
-C {lab_pin.sym} 0 250 0 0 {name=lRL1b lab=OUT}
-T {2 kOhm load, Rout about 1.2 kOhm with MB1} 140 200 0 0 0.25 0.25 {}
+C {lab_pin.sym} 0 190 0 0 {name=lRL1a lab=OUT}
+C {lab_pin.sym} 0 250 0 0 {name=lRL1b lab=VSS}
+T {2 kOhm load to VSS, Rout about 1.2 kOhm with MB1 and no path from VDD ripple} 140 200 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 700 220 0 0 {name=RF1 w=1u l=7.47u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 190 0 0 {name=lRF1a lab=OUT}
 C {lab_pin.sym} 700 250 0 0 {name=lRF1b lab=IN}
@@ -62,8 +62,8 @@ C {lab_pin.sym} 1420 410 0 0 {name=lMB2S lab=VDD}
 C {lab_pin.sym} 1420 440 0 0 {name=lMB2B lab=VDD}
 T {replica of MB1} 1540 420 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 660 0 0 {name=RL2 w=1u l=7.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 630 0 0 {name=lRL2a lab=VDD}
-C {lab_pin.sym} 0 690 0 0 {name=lRL2b lab=ROUT}
+C {lab_pin.sym} 0 630 0 0 {name=lRL2a lab=ROUT}
+C {lab_pin.sym} 0 690 0 0 {name=lRL2b lab=VSS}
 T {replica of RL1} 140 640 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 700 660 0 0 {name=RF2 w=1u l=7.47u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 630 0 0 {name=lRF2a lab=ROUT}

@@ -27,13 +27,13 @@ C {lab_pin.sym} 1380 0 0 1 {name=lMTG lab=VBT}
 C {lab_pin.sym} 1420 30 0 0 {name=lMTS lab=VSS}
 C {lab_pin.sym} 1420 0 0 0 {name=lMTB lab=VSS}
 T {1.3 mA with under 100 mV of Vdsat} 1540 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MC l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MC l=0.13u w=140u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=lMCD lab=OUTN}
 C {lab_pin.sym} -20 220 0 1 {name=lMCG lab=LPT}
 C {lab_pin.sym} 20 250 0 0 {name=lMCS lab=TAILB}
 C {lab_pin.sym} 20 220 0 0 {name=lMCB lab=VSS}
 T {subtracts the TIA mean, equal gm to the input pair} 140 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 220 0 0 {name=MD l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 220 0 0 {name=MD l=0.13u w=140u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 190 0 0 {name=lMDD lab=OUTP}
 C {lab_pin.sym} 680 220 0 1 {name=lMDG lab=LPR}
 C {lab_pin.sym} 720 250 0 0 {name=lMDS lab=TAILB}

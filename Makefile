@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist stimuli tia tclk-stopped signoff test corners core lvs model testmode sweeps clean
+.PHONY: all netlist stimuli tia tclk-stopped signoff test check corners core lvs model testmode sweeps clean
 
 all: netlist
 
@@ -38,6 +38,12 @@ signoff: netlist
 # Unit tests of the measurement package
 test:
 	$(PYTHON) -m pytest -q tests/python
+
+# Everything CI runs: build, tests, sign-off, open items
+check: netlist test
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 
 corners:
 	@echo "make corners: not built yet (the corner and mismatch sweep outside signoff comes with the corner closure)"; exit 1

@@ -117,10 +117,10 @@ C {lab_pin.sym} -20 1320 0 1 {name=lML2G lab=K1}
 C {lab_pin.sym} 20 1290 0 0 {name=lML2S lab=VDDH}
 C {lab_pin.sym} 20 1320 0 0 {name=lML2B lab=VDDH}
 T {mirror output drives the integrator} 140 1300 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 700 1320 0 0 {name=CINT model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 1320 0 0 {name=CINT model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1290 0 0 {name=lCINTa lab=VAGC}
 C {lab_pin.sym} 700 1350 0 0 {name=lCINTb lab=VSS}
-T {3 pF, loop crossover near 2 MHz} 840 1300 0 0 0.25 0.25 {}
+T {2.4 pF, loop crossover near 2 MHz} 840 1300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1320 0 0 {name=MH0 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1350 0 0 {name=lMH0D lab=IBH}
 C {lab_pin.sym} 1380 1320 0 1 {name=lMH0G lab=IBH}

@@ -1,0 +1,39 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -10 60 -10 {}
+L 4 -60 150 60 150 {}
+L 4 -60 -10 -60 150 {}
+L 4 60 -10 60 150 {}
+T {@symname} -40 160 0 0 0.3 0.3 {}
+T {@name} 60 -30 0 0 0.2 0.2 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=VAGC dir=in}
+L 4 -80 10 -60 10 {}
+T {VAGC} -55 4 0 0 0.2 0.2 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=VLEV dir=in}
+L 4 -80 30 -60 30 {}
+T {VLEV} -55 24 0 0 0.2 0.2 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=TCLK dir=in}
+L 4 -80 50 -60 50 {}
+T {TCLK} -55 44 0 0 0.2 0.2 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=TEST dir=in}
+L 4 -80 70 -60 70 {}
+T {TEST} -55 64 0 0 0.2 0.2 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=IBIAS dir=in}
+L 4 -80 90 -60 90 {}
+T {IBIAS} -55 84 0 0 0.2 0.2 {}
+B 5 77.5 7.5 82.5 12.5 {name=AGC_ACT dir=out}
+L 4 80 10 60 10 {}
+T {AGC_ACT} 55 4 0 1 0.2 0.2 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=VDD dir=inout}
+L 4 -80 110 -60 110 {}
+T {VDD} -55 104 0 0 0.2 0.2 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=VSS dir=inout}
+L 4 -80 130 -60 130 {}
+T {VSS} -55 124 0 0 0.2 0.2 {}

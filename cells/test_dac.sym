@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 -60 150 60 150 {}
-L 4 -60 -10 -60 150 {}
-L 4 60 -10 60 150 {}
-T {@symname} -40 160 0 0 0.3 0.3 {}
+L 4 -60 170 60 170 {}
+L 4 -60 -10 -60 170 {}
+L 4 60 -10 60 170 {}
+T {@symname} -40 180 0 0 0.3 0.3 {}
 T {@name} 60 -30 0 0 0.2 0.2 {}
 B 5 77.5 7.5 82.5 12.5 {name=IN dir=out}
 L 4 80 10 60 10 {}
@@ -37,3 +37,6 @@ T {VDD} -55 104 0 0 0.2 0.2 {}
 B 5 -82.5 127.5 -77.5 132.5 {name=VSS dir=inout}
 L 4 -80 130 -60 130 {}
 T {VSS} -55 124 0 0 0.2 0.2 {}
+B 5 -82.5 147.5 -77.5 152.5 {name=VDDH dir=inout}
+L 4 -80 150 -60 150 {}
+T {VDDH} -55 144 0 0 0.2 0.2 {}

@@ -25,7 +25,7 @@ xdet TIA_OUT REP_OUT TEST_EN VLEV IREF IBH VDD VDDH VSS LPT LPR VAGC agc_detecto
 xcmp VAGC VLEV TCLK TEST_EN IBC AGC_ACT VDD VSS agc_comparator
 
 * test DAC, code held at 0 until the sequencer exists
-xdac IN VSS VSS VSS TEST_EN IBD VDD VSS test_dac
+xdac IN VSS VSS VSS TEST_EN IBD VDD VSS VDDH test_dac
 
 * TDO held low until the sequencer exists
 xtdo TDO VDD VSS sg13g2_tielo

@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""Results table for the README from a sign-off run"""
+
+import csv
+import pathlib
+import re
+import sys
+
+LIMITS = pathlib.Path(__file__).resolve().parent.parent / "signoff"
+
+
+def rows(config):
+    """Return (name, about, min, max, unit, stretch) of every row, in the order of the files."""
+    found = []
+    for path in (LIMITS / "gulrx.limits.toml", LIMITS / config):
+        for block in re.split(r"\n(?=\[)", path.read_text()):
+            if not block.startswith("[[spec]]"):
+                continue
+            fields = dict(re.findall(r'^(\w+) = "?([^"\n]*)"?$', block, re.M))
+            found.append(fields)
+    return found
+
+
+def main(run_folder, config="gulrx.toml"):
+    values = {}
+    with open(pathlib.Path(run_folder) / "values.csv") as handle:
+        for record in csv.DictReader(handle):
+            values.setdefault(record["row"], []).append(record)
+
+    print("| Row | Limit | Worst | Corner | Source |")
+    print("|---|---|---|---|---|")
+    for fields in rows(config):
+        name = fields["name"]
+        limit = " and ".join(f"{word} {fields[key]}" for key, word in (("min", "at least"), ("max", "at most")) if key in fields)
+        unit = fields.get("unit", "")
+        records = [record for record in values.get(name, []) if record["value"] not in ("", None)]
+        if not records:
+            print(f"| {name} | {limit} {unit} | not measured | | |")
+            continue
+        worst = min(records, key=lambda record: float(record["value"])) if "max" not in fields else max(records, key=lambda record: float(record["value"]))
+        if "min" in fields and "max" in fields:
+            low = min(records, key=lambda record: float(record["value"]))
+            print(f"| {name} | {limit} {unit} | {float(low['value']):.4g} to {float(worst['value']):.4g} {unit} | {low['where']}, {worst['where']} | {worst['netlist']} |")
+            continue
+        stretch = " (stretch)" if fields.get("stretch") == "true" else ""
+        print(f"| {name}{stretch} | {limit} {unit} | {float(worst['value']):.4g} {unit} | {worst['where']} | {worst['netlist']} |")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/gulrx/spec")

@@ -25,18 +25,18 @@ C {lab_pin.sym} 680 0 0 1 {name=lMDIODEG lab=IBIAS}
 C {lab_pin.sym} 720 -30 0 0 {name=lMDIODES lab=diode_top}
 C {lab_pin.sym} 720 0 0 0 {name=lMDIODEB lab=VDD}
 T {four 5u fingers take the 10 uA input} 840 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MSWCM l=0.13u w=3.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MSWCM l=0.13u w=2.4u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 0 {name=lMSWCMD lab=copy_mission_top}
 C {lab_pin.sym} 1380 0 0 1 {name=lMSWCMG lab=TEST}
 C {lab_pin.sym} 1420 -30 0 0 {name=lMSWCMS lab=VDD}
 C {lab_pin.sym} 1420 0 0 0 {name=lMSWCMB lab=VDD}
 T {width scaled with current to copy the diode switch drop} 1540 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MCM l=1u w=16u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MCM l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 0 {name=lMCMD lab=copy}
 C {lab_pin.sym} -20 220 0 1 {name=lMCMG lab=IBIAS}
 C {lab_pin.sym} 20 190 0 0 {name=lMCMS lab=copy_mission_top}
 C {lab_pin.sym} 20 220 0 0 {name=lMCMB lab=VDD}
-T {8 uA sets about 100 mV on the copy} 140 200 0 0 0.25 0.25 {}
+T {6 uA sets about 100 mV on the copy} 140 200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 220 0 0 {name=MSWCT l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 250 0 0 {name=lMSWCTD lab=copy_test_top}
 C {lab_pin.sym} 680 220 0 1 {name=lMSWCTG lab=test_n}
@@ -49,13 +49,13 @@ C {lab_pin.sym} 1380 220 0 1 {name=lMCTG lab=IBIAS}
 C {lab_pin.sym} 1420 190 0 0 {name=lMCTS lab=copy_test_top}
 C {lab_pin.sym} 1420 220 0 0 {name=lMCTB lab=VDD}
 T {fifth of a finger, about 0.5 uA} 1540 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MSWRM l=0.13u w=3.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MSWRM l=0.13u w=2.4u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=lMSWRMD lab=reference_mission_top}
 C {lab_pin.sym} -20 440 0 1 {name=lMSWRMG lab=TEST}
 C {lab_pin.sym} 20 410 0 0 {name=lMSWRMS lab=VDD}
 C {lab_pin.sym} 20 440 0 0 {name=lMSWRMB lab=VDD}
 T {matches MSWCM} 140 420 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 440 0 0 {name=MRM l=1u w=16u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 440 0 0 {name=MRM l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 470 0 0 {name=lMRMD lab=tap}
 C {lab_pin.sym} 680 440 0 1 {name=lMRMG lab=IBIAS}
 C {lab_pin.sym} 720 410 0 0 {name=lMRMS lab=reference_mission_top}
@@ -73,32 +73,32 @@ C {lab_pin.sym} -20 660 0 1 {name=lMRTG lab=IBIAS}
 C {lab_pin.sym} 20 630 0 0 {name=lMRTS lab=reference_test_top}
 C {lab_pin.sym} 20 660 0 0 {name=lMRTB lab=VDD}
 T {matches MCT} 140 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 660 0 0 {name=MCOPY l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 660 0 0 {name=MCOPY l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 630 0 0 {name=lMCOPYD lab=copy_drain}
 C {lab_pin.sym} 680 660 0 1 {name=lMCOPYG lab=VAGC}
 C {lab_pin.sym} 720 690 0 0 {name=lMCOPYS lab=VLEV}
 C {lab_pin.sym} 720 660 0 0 {name=lMCOPYB lab=VSS}
-T {one 4u finger of the shunt FET} 840 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1400 660 0 0 {name=RFS1 w=1u l=0.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {two 4u fingers of the shunt FET, an eighth of it} 840 640 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1400 660 0 0 {name=RFS1 w=3u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 630 0 0 {name=lRFS1a lab=copy}
 C {lab_pin.sym} 1400 690 0 0 {name=lRFS1b lab=copy_rfs1}
-T {three in series give 12 x Rfs} 1540 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 880 0 0 {name=RFS2 w=1u l=0.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {three in series give 8 x Rfs} 1540 640 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 880 0 0 {name=RFS2 w=3u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 850 0 0 {name=lRFS2a lab=copy_rfs1}
 C {lab_pin.sym} 0 910 0 0 {name=lRFS2b lab=copy_rfs2}
-T {three in series give 12 x Rfs} 140 860 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 700 880 0 0 {name=RFS3 w=1u l=0.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {three in series give 8 x Rfs} 140 860 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 700 880 0 0 {name=RFS3 w=3u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 850 0 0 {name=lRFS3a lab=copy_rfs2}
 C {lab_pin.sym} 700 910 0 0 {name=lRFS3b lab=copy_drain}
-T {three in series give 12 x Rfs} 840 860 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1400 880 0 0 {name=RMISSION w=1u l=48u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {three in series give 8 x Rfs} 840 860 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1400 880 0 0 {name=RMISSION w=1u l=64u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 850 0 0 {name=lRMISSIONa lab=tap}
 C {lab_pin.sym} 1400 910 0 0 {name=lRMISSIONb lab=VLEV}
-T {length sets the mission trip} 1540 860 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=RTEST w=0.5u l=380u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {length sets the mission trip, 125 uA DC at typical} 1540 860 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=RTEST w=0.5u l=330u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1070 0 0 {name=lRTESTa lab=reference}
 C {lab_pin.sym} 0 1130 0 0 {name=lRTESTb lab=tap}
-T {length sets the test trip} 140 1080 0 0 0.25 0.25 {}
+T {length sets the test trip, 125 uA DC at typical} 140 1080 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 700 1100 0 0 {name=CCOPY model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1070 0 0 {name=lCCOPYa lab=copy}
 C {lab_pin.sym} 700 1130 0 0 {name=lCCOPYb lab=VSS}

@@ -43,7 +43,8 @@ Sizing summary
      - 30 mV, or 90 mV in test mode, tracking Rf in material
    * - Integrator
      - degenerated OTA with Gm near 95 uS into 2.4 pF on VDDH
-     - loop crossover 1.5 to 2.5 MHz over corners and levels
+     - loop crossover 1 to 2.4 MHz over corners and levels, with settling
+       under 400 ns
 
 Headroom
 --------
@@ -55,11 +56,85 @@ signoff/gulrx.toml`` named in the README. The rows ``cascode_headroom``,
 ``bleed_headroom``, ``tail_headroom`` and ``clamp_headroom`` hold the
 architecture's DC table at every corner.
 
-HEADROOM_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Unit
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - TIA input and output level in the dark
+     - V
+     - 0.628
+     - 0.653
+     - 0.693
+     - 0.604
+   * - input device Vds over Vdsat, dark
+     - mV
+     - 181
+     - 153
+     - 128
+     - 159
+   * - input device Vds over Vdsat, 600 uA DC
+     - mV
+     - 119
+     - 86
+     - 65
+     - 102
+   * - cascode Vds, dark
+     - mV
+     - 239
+     - 286
+     - 377
+     - 239
+   * - bleed source Vsd, TIA_OUT at its lowest
+     - mV
+     - 463
+     - 375
+     - 338
+     - 604
+   * - post-amplifier tail, dark
+     - mV
+     - 155
+     - 160
+     - 138
+     - 155
+   * - post-amplifier tail, 600 uA DC
+     - mV
+     - 144
+     - 150
+     - 127
+     - 145
+   * - VAGC in the dark (floor)
+     - V
+     - 0.836
+     - 0.860
+     - 0.853
+     - 0.855
+   * - VAGC at 600 uA DC
+     - V
+     - 1.246
+     - 1.296
+     - 1.384
+     - 1.196
+   * - VAGC clamp over VAGC at 600 uA DC
+     - mV
+     - 184
+     - 193
+     - 179
+     - 173
+   * - VLEV against the replica output
+     - mV
+     - 13.6
+     - 11.4
+     - 11.4
+     - 13.2
 
 The slow corners show no headroom fault in this run. The tightest margins are
-the input device at 600 uA DC and slow_cold, and the VAGC clamp at fast_cold,
-both within 15 mV of their limits.
+the input device at 600 uA DC and slow_cold, 15 mV over its 50 mV limit, and
+the VAGC clamp at fast_cold, 23 mV over its 150 mV limit.
 
 Design failures and their fixes
 -------------------------------
@@ -79,8 +154,9 @@ Integrator too slow for the plant
    With an RC of 100 ns and a plant slope of 0.13 to 0.4 V of drop per V of
    VAGC, the loop crossover came out at 0.2 to 0.6 MHz and settling would have
    missed 400 ns. The integrator is a degenerated OTA with Gm near 95 uS into
-   2.4 pF, which puts the crossover at 1.5 to 2.5 MHz with over 65 degrees of
-   phase margin.
+   2.4 pF, which puts the crossover at 0.95 to 2.4 MHz with 69 degrees or more
+   of phase margin. The low end, at slow_hot near onset, is still below the
+   1.5 MHz aimed for, and settling at 1.2 mA takes up to 361 ns there.
 
 Threshold drift from body effect
    The threshold was first made by an extra tail current in the OTA's
@@ -130,3 +206,19 @@ Test DAC junction on IN
    The first test DAC steered its units onto IN through PMOS switches in the
    VDD n-well, so with VDD at 0 V and light on, IN forward-biased that
    junction from 0.5 V. The DAC now touches IN with n+ diffusion only.
+
+AGC_ACT trip at the wrong depth
+   The comparator was first sized against an estimate of VAGC at the trip
+   that predates the final branch, and in test mode it tripped near 200 uA DC
+   instead of 125 uA DC. Its copy FET was doubled to two fingers, the mission
+   legs cut to 6 uA and both reference resistors re-cut, which puts the trip
+   between 115 and 130 uA DC in both modes at typical. At slow_cold the trip
+   in test mode is still above 150 uA DC, because the copy sits on VLEV while
+   the shunt FET sits on the TIA mean, 90 mV lower in test mode. This is open
+   and listed under ``trip_point`` in ``signoff/pending``.
+
+VLEV loaded by the comparator
+   The comparator pushes its copy and reference currents into VLEV, 16 uA in
+   mission mode in its first version, which lifted VLEV by 25 mV and with it
+   the VAGC floor and clamp. With 6 uA legs VLEV sits 11 to 14 mV above the
+   replica output in mission mode.

@@ -29,16 +29,62 @@ AGC without light.
 ## Results
 
 Every figure below is from `signoff run signoff/gulrx.toml` on the
-schematic netlists (no layout is drawn yet), RUN_LINE. The worst value over
-the corners typical, slow_hot, slow_cold and fast_cold is given, with its
-corner. Nothing here is extracted or from a model yet.
+schematic netlists, made on the design of commit 1457693 with signoff 1.6c
+and written out by `python3 benches/results_table.py` from that run's
+`spec/values.csv`. The worst value over the corners typical, slow_hot,
+slow_cold and fast_cold is given, with its corner. No layout is drawn yet, so
+nothing here is extracted, and no figure is from a model.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| transimpedance | at least 66 dBOhm | 69.08 dBOhm | fast_cold | schematic |
+| bandwidth | at least 700 MHz | 929.7 MHz | slow_hot | schematic |
+| bandwidth_stretch (stretch) | at least 900 MHz | 929.7 MHz | slow_hot | schematic |
+| peaking | at most 2 dB | 1.63 dB | fast_cold | schematic |
+| noise | at most 8 pA/rtHz | 5.974 pA/rtHz | slow_hot | schematic |
+| noise_stretch (stretch) | at most 6 pA/rtHz | 5.974 pA/rtHz | slow_hot | schematic |
+| swing_span | at most 3 dB | 2.561 dB | slow_cold | schematic |
+| psrr | at least 20 dB | 20.89 dB | slow_cold | schematic |
+| psrr_mismatch | at least 20 dB | 25.58 dB | typical sample 19 | schematic |
+| power | at most 11 mW | 8.029 mW | typical | schematic |
+| function_typical | at least 70 % | 81.42 % | typical | schematic |
+| function_corners | at least 50 % | 78.78 % | fast_cold | schematic |
+| tia_stability | at least 45 deg | 52.1 deg | fast_cold | schematic |
+| agc_stability | at least 45 deg | 69.28 deg | typical | schematic |
+| model_agreement | at most 1 dB | not measured | | |
+| logic_bench | at most 0  | not measured | | |
+| logic_reset | at most 0  | not measured | | |
+| flow_violations | at most 0  | not measured | | |
+| flow_setup | at least 0 ns | not measured | | |
+| flow_hold | at least 0 ns | not measured | | |
+| peaking_regulation | at most 0  | 0  | typical | schematic |
+| psrr_regulation | at most 0  | 0  | typical | schematic |
+| stability_regulation | at most 0  | 0  | typical | schematic |
+| input_peak_40u | at most 1.6 V | 0.706 V | slow_cold | schematic |
+| input_peak_1m2 | at most 1.6 V | 0.971 V | slow_hot | schematic |
+| shunt_gate_peak | at most 1.6 V | 1.397 V | slow_cold | schematic |
+| agc_settling | at most 400 ns | 361.1 ns | slow_hot | schematic |
+| rppd_noise_check | at least 0.9 and at most 1.1  | 1 to 1  | typical, slow_hot | schematic |
+| cascode_headroom | at least 50 mV | 64.79 mV | slow_cold | schematic |
+| bleed_headroom | at least 150 mV | 338.5 mV | slow_cold | schematic |
+| tail_headroom | at least 100 mV | 127.4 mV | slow_cold | schematic |
+| clamp_headroom | at least 150 mV | 173 mV | fast_cold | schematic |
+| input_peak_vddh_late | at most 1.6 V | 0.9709 V | slow_hot | schematic |
+| input_peak_vdd_late | at most 1.6 V | 0.9733 V | slow_cold | schematic |
+
+The rows after `agc_stability` are the project's own: regulation of every AGC state, the input and gate limits, the settling target, the known answer for the noise row and the architecture's DC table. The rows marked not measured belong to parts that are not built yet and stand in `signoff/pending`.
+
+The thinnest margins are supply rejection at slow_cold (0.9 dB), the swing
+span at slow_cold (0.4 dB) and peaking at fast_cold (0.4 dB). Extraction will
+take some of the bandwidth margin, which the stretch row shows at 930 MHz on
+the schematic.
 
 The full table, with every corner, is `build/signoff/gulrx/spec/table.md`
-after a run. The eye plot below is from `make tia` (schematic, typical).
+after a run. The eye plot is from `make tia` (schematic, typical, same design), and the transimpedance plot from the `peaking` bench of the run above.
 
 ![Eye at typical, 40 uA p-p](doc/eye_typical.png)
+
+![Transimpedance at each AGC state, typical](doc/zt_states_typical.png)
 
 ## Getting started
 

@@ -24,6 +24,8 @@ foreach level 0 20e-6 40e-6 60e-6 100e-6 150e-6 200e-6 250e-6 300e-6 400e-6 500e
   echo vagc_v_$state = $&vagc
   echo drop_mv_$state = $&drop
   echo across_v_$state = $&across
+  let clamp = v(xdut.xdet.vc)
+  echo clamp_v_$state = $&clamp
 
   * small-signal transimpedance of this state
   ac dec 40 10e6 10e9

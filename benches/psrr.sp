@@ -23,6 +23,8 @@ foreach level 0 600e-6
   echo vagc_v_$state = $&vagc
   echo drop_mv_$state = $&drop
   echo across_v_$state = $&across
+  let clamp = v(xdut.xdet.vc)
+  echo clamp_v_$state = $&clamp
 
   * ripple gain from VDD to the differential output
   ac lin 1 100e6 100e6

@@ -26,6 +26,8 @@ foreach level 0 40e-6 60e-6 100e-6 150e-6 200e-6 250e-6 300e-6 400e-6 500e-6 600
   echo vagc_v_$state = $&vagc
   echo drop_mv_$state = $&drop
   echo across_v_$state = $&across
+  let clamp = v(xdut.xdet.vc)
+  echo clamp_v_$state = $&clamp
 
   * closed-loop TIA response for its damping
   alter iph acmag = 1

@@ -17,10 +17,10 @@ def read_states(folder):
     """Return the per-state operating points that the deck echoed into run.log."""
     text = (pathlib.Path(folder) / "run.log").read_text()
     states = {}
-    for name, index, value in re.findall(r"^(state_ua|vagc_v|drop_mv|across_v)_(\d+) = (\S+)", text, re.M):
+    for name, index, value in re.findall(r"^(state_ua|vagc_v|drop_mv|across_v|clamp_v)_(\d+) = (\S+)", text, re.M):
         states.setdefault(int(index), {})[name] = float(value)
     rows = [states[index] for index in sorted(states)]
-    if not rows or any(len(row) != 4 for row in rows):
+    if not rows or any(len(row) != 5 for row in rows):
         raise ValueError(f"incomplete state table in {folder}/run.log")
     return rows
 
@@ -41,7 +41,8 @@ def report(folder, floor_v=None, clamp_v=None):
         regulated = abs(row["drop_mv"] - THRESHOLD_MV) <= TOLERANCE_MV
         above_onset = row["state_ua"] >= ONSET_UA
         at_floor = row["vagc_v"] <= rows[0]["vagc_v"] + RAIL_MARGIN_V
-        if above_onset and (not regulated or at_floor):
+        at_clamp = row["vagc_v"] >= row["clamp_v"] - RAIL_MARGIN_V
+        if above_onset and (not regulated or at_floor or at_clamp):
             failures += 1
         print(f"state {index:2d}: {row['state_ua']:6.1f} uA  VAGC {row['vagc_v']:.3f} V  drop {row['drop_mv']:6.2f} mV  "
               f"R {resistance:7.1f} Ohm  branch {branch:9.1f} Ohm  {'regulated' if regulated else 'open'}")

@@ -33,15 +33,14 @@ tclk-stopped: netlist
 
 # Sign-off on every configuration
 signoff: netlist
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # Unit tests of the measurement package
 test:
 	$(PYTHON) -m pytest -q tests/python
 
 # Everything CI runs: build, tests, sign-off, open items
-check: netlist test
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+check: test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

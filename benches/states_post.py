@@ -25,7 +25,7 @@ def read_states(folder):
     return rows
 
 
-def report(folder, floor_v=None, clamp_v=None):
+def report(folder):
     """Print R, branch resistance, VAGC and drop a state, and count states out of regulation."""
     rows = read_states(folder)
     if rows[0]["state_ua"] != 0:

@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from gulrx_measure import eye, first_crossing, plot_eye, prbs7, read_wrdata, settling_time, swing_span_db
+from gulrx_measure import eye, first_crossing, plot_eye, prbs7, read_wrdata, settling_time, swing_span_db, worst
 from stimuli import BIT_NS, BITS, SEED
 
 BIT_S = BIT_NS * 1e-9
@@ -33,7 +33,8 @@ def figures(folder, plot=None):
         print(f"swing_{label}_mv = {result.swing * 1e3:.3f}")
         print(f"mean_{label}_mv = {result.mean_level * 1e3:.3f}")
         print(f"delay_{label}_ps = {result.delay_s * 1e12:.1f}")
-    print(f"eye_height_pct = {min(r.eye_height_pct for r in results.values()):.3f}")
+    worse_label, worse_height = worst(results, "eye_height_pct")
+    print(f"eye_height_pct = {worse_height:.3f}")
     print(f"swing_span_db = {swing_span_db(results['40u'].swing, results['1m2'].swing):.3f}")
 
     # Time the AGC settling at 1.2 mA from the supply ramp
@@ -53,9 +54,8 @@ def figures(folder, plot=None):
 
     # Plot the worse eye
     if plot:
-        label = min(results, key=lambda key: results[key].eye_height_pct)
-        plot_eye(time, data[f"diff_{label}"], BIT_S, results[label].delay_s, *WINDOW, plot,
-                 f"gulrx typical, {'40 uA' if label == '40u' else '1.2 mA'} p-p PRBS7, last 101.6 ns")
+        plot_eye(time, data[f"diff_{worse_label}"], BIT_S, results[worse_label].delay_s, *WINDOW, plot,
+                 f"gulrx typical, {'40 uA' if worse_label == '40u' else '1.2 mA'} p-p PRBS7, last 101.6 ns")
         print(f"wrote {plot}")
 
 

@@ -13,11 +13,10 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from gulrx_measure import read_wrdata
-from states_post import report
+from states_post import ONSET_UA, report
 
 REFERENCE_HZ = 50e6
 CAPACITANCE_HZ = 500e6
-ONSET_UA = 40.0
 
 
 def tia_margin(path):

@@ -43,7 +43,7 @@ def make_jobs(jobs_allowed):
             jobs.append({"bench": bench, "corner": corner, "samples": 0, "cores": 1,
                          "label": f"{bench}-{corner}", "title": f"{bench} at {corner}"})
     for bench, corner, extra in SEED_RUNS:
-        jobs.append({"bench": bench, "corner": corner, "samples": SEEDS, "cores": min(jobs_allowed, 4), "extra": extra,
+        jobs.append({"bench": bench, "corner": corner, "samples": SEEDS, "cores": jobs_allowed, "extra": extra,
                      "label": f"{bench}-{corner}-seeds", "title": f"{bench} at {corner}, {SEEDS} seeds"})
     return jobs
 

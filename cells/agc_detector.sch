@@ -139,10 +139,10 @@ C {lab_pin.sym} 680 1540 0 1 {name=lMCPG lab=VON}
 C {lab_pin.sym} 720 1570 0 0 {name=lMCPS lab=VLEV}
 C {lab_pin.sym} 720 1540 0 0 {name=lMCPB lab=VSS}
 T {shunt-FET copy at 0.25 uA/um, the turn-on density} 840 1520 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1400 1540 0 0 {name=RSH w=0.5u l=95u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 1540 0 0 {name=RSH w=0.5u l=57u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1510 0 0 {name=lRSHa lab=VON}
 C {lab_pin.sym} 1400 1570 0 0 {name=lRSHb lab=FX}
-T {50 kOhm rppd at 5 uA holds the floor 0.25 V below turn-on at every corner} 1540 1520 0 0 0.25 0.25 {}
+T {30 kOhm rppd at 5 uA holds the floor 0.15 V below turn-on, close enough for 40 uA p-p to settle} 1540 1520 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1760 0 0 {name=MH1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 0 {name=lMH1D lab=VFG}
 C {lab_pin.sym} -20 1760 0 1 {name=lMH1G lab=IBH}

@@ -577,6 +577,68 @@ contributors, estimated, are the comparator's test-mode level shift (about
 cell), the test copy of the shunt FET (2.7 mV), the detector's offset and
 the DAC's own mismatch.
 
+Trip over mismatch
+------------------
+
+In the trip run over 30 seeds at slow_cold (``run_corners.py --only trip``
+on commit c3cf752), VAGC at code 2 has a spread of 12.5 mV (one standard
+deviation) and its mean is 32 mV below VAGC at code 3, so the comparator
+must trip within 16 mV of the midpoint. The spread of VAGC follows the
+mean drop that the loop holds, at -3.2 mV of VAGC per mV of drop, and the
+drop itself varies by 3.5 mV. That accounts for 11.4 mV of the 12.5 mV. The
+rest (5.1 mV) comes from the TIA and replica and from the DAC.
+
+The two blocks were then taken apart in DC Monte Carlo runs at slow_cold
+(30 seeds each, the kit's mismatch models). Each run held the loop with a
+linear stand-in for the TIA and read the drop, or swept VAGC into the
+comparator and read where the copy and reference nodes cross. The mismatch
+of every device but one group was switched off with ``mm_ok=0``. These
+decks were scratch runs and are not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device group
+     - Spread (mV, one standard deviation)
+   * - detector input pair MP1, MP2
+     - 1.8 of drop
+   * - detector mirror load ML1, ML2
+     - 2.0 of drop
+   * - detector tails MT1, MT2
+     - 1.1 of drop
+   * - threshold sinks MTA, MTB, MTT
+     - 1.0 of drop
+   * - threshold and degeneration resistors
+     - 0.6 of drop
+   * - bias cell
+     - 0.7 of drop
+   * - whole detector and bias, test mode
+     - 4.0 of drop (94.5 mV mean)
+   * - whole detector and bias, mission mode
+     - 3.3 of drop (29.7 mV mean)
+   * - comparator shift sink MNSD, MNSK
+     - 5.7 of trip VAGC
+   * - level copy MLV and bias mirrors (bias cell)
+     - 6.3 of trip VAGC
+   * - comparator test copy MCOPYT
+     - 3.5 of trip VAGC
+   * - comparator shift source MSK
+     - 2.6 of trip VAGC
+   * - comparator switches, copy source MCT, diode MDIODET
+     - 1.3, 1.3 and 0.9 of trip VAGC
+   * - whole comparator, detector and bias
+     - 13.0 of trip VAGC (1.092 V mean, the midpoint)
+
+The comparator's static trip spreads by 13 mV, as much as VAGC itself. The
+StrongARM pair adds 3.9 mV at its input, which the copy's slope of 2.3 mV
+per mV of VAGC divides to 1.7 mV. Both spreads must fall to about a third
+before 30 seeds hold within the 16 mV half window. The sink mirror of the
+shift runs at a gm/I of 11.7 per V on 8 um2 devices and the level copy MLV
+has 0.26 um2, so those are the first to enlarge, and VLEV, the trip centre
+and the test-mode window must then be set again at every corner. The mean
+drop in test mode is the other half, and the next note shows that the
+detector cannot simply be made larger.
+
 Design failures and their fixes
 -------------------------------
 
@@ -741,3 +803,18 @@ Core netlist under another PDK setting
    the core's netlist came out with its three children missing. The
    project's xschemrc sets PDK itself, and the netlist rule fails on a
    missing symbol.
+
+Larger detector for offset
+   To cut the spread of the drop, the detector's input pair, tails and
+   mirror load were each given four times the area at the same W/L. In the
+   DC Monte Carlo run the spread fell from 4.0 to 2.9 mV in test mode and
+   from 3.3 to 1.85 mV in mission mode. In the whole front end at slow_cold
+   (``signoff sim`` of ``frontend``, extracted core) the swing span then rose
+   from 2.30 to 3.18 dB, past its row, with 96.6 mV of swing at 1.2 mA
+   against 139.2 mV at 40 uA. In the trip bench the VAGC step from code 2 to
+   code 3 shrank from 32 to 21 mV, and the AGC phase margin at typical fell
+   from 69.4 to 66.1 degrees. The larger pair puts 163 fF more on LPT and
+   the longer tails give 20 % more current against their 2 um diode, and
+   the loop's averaging of the signal changed with them. The detector was
+   left as it was, and the trip over mismatch stays listed.
+

@@ -141,8 +141,8 @@ C {lab_pin.sym} 720 1540 0 0 {name=lMCPB lab=VSS}
 T {shunt-FET copy at 0.25 uA/um, the turn-on density} 840 1520 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1400 1540 0 0 {name=RSH w=0.5u l=57u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1510 0 0 {name=lRSHa lab=VON}
-C {lab_pin.sym} 1400 1570 0 0 {name=lRSHb lab=FX}
-T {30 kOhm rppd at 5 uA holds the floor 0.15 V below turn-on, close enough for 40 uA p-p to settle} 1540 1520 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1400 1570 0 0 {name=lRSHb lab=FT}
+T {30 kOhm rppd at 5 uA holds the mission floor 0.15 V below turn-on, close enough for 40 uA p-p to settle} 1540 1520 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1760 0 0 {name=MH1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 0 {name=lMH1D lab=VFG}
 C {lab_pin.sym} -20 1760 0 1 {name=lMH1G lab=IBH}
@@ -217,3 +217,13 @@ C {sg13g2_pr/cap_cpara.sym} 700 2640 0 0 {name=CW4 model=cparasitic C=2f spicepr
 C {lab_pin.sym} 700 2610 0 0 {name=lCW4a lab=K1}
 C {lab_pin.sym} 700 2670 0 0 {name=lCW4b lab=VSS}
 T {mirror gate} 840 2620 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1400 2860 0 0 {name=RST w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 2830 0 0 {name=lRSTa lab=FT}
+C {lab_pin.sym} 1400 2890 0 0 {name=lRSTb lab=FX}
+T {adds 20 kOhm in test mode, a 0.25 V gap that clears VAGC at code 2 with the DAC toggling} 1540 2840 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 2860 0 0 {name=MFS l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 2890 0 0 {name=lMFSD lab=FX}
+C {lab_pin.sym} 680 2860 0 1 {name=lMFSG lab=TEST}
+C {lab_pin.sym} 720 2830 0 0 {name=lMFSS lab=FT}
+C {lab_pin.sym} 720 2860 0 0 {name=lMFSB lab=VDD}
+T {shorts RST in mission mode, about 1.5 kOhm} 840 2840 0 0 0.25 0.25 {}

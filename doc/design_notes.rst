@@ -818,3 +818,26 @@ Larger detector for offset
    the loop's averaging of the signal changed with them. The detector was
    left as it was, and the trip over mismatch stays listed.
 
+Swing span over mismatch
+   The first frontend run over seeds at slow_cold (``make corners`` on the
+   design of commit c3cf752, stopped after 15 of its 30 seeds) put the swing
+   span over 3 dB in 4 of the 15 seeds, 5.01 dB at worst. The 40 uA p-p case
+   had not settled at 600 ns. Its VAGC was still climbing from the floor, so
+   its swing was the unregulated 133 to 150 mV, while the 1.2 mA p-p swing,
+   which the threshold holds, ranged from 83 to 160 mV with the detector and
+   TIA offsets. The floor now sits 0.15 V under turn-on instead of 0.25 V
+   (floor rppd 57 um long instead of 95 um), so 40 uA p-p regulates to the
+   same threshold within the run and both swings follow the offsets
+   together. The nominal span at slow_cold fell from 2.30 to 0.15 dB. The
+   small current that the branch now carries in the dark costs 0.4 to
+   0.5 dB of idle transimpedance.
+
+Raised floor in test mode
+   With the floor 0.15 V under turn-on, the sign-off run put AGC_ACT high at
+   code 2 at typical and fast_cold. In test mode TIA_OUT sits about 90 mV
+   under the dark level that the floor copy follows, so the floor held VAGC
+   above the depth that code 2 needs, and the drop at code 2 came out at
+   69 to 81 mV against the 90 mV threshold. A 20 kOhm rppd now follows the
+   floor resistor, and a PMOS switch gated by TEST shorts it in mission
+   mode, so test mode keeps the 0.25 V gap with which the trip was set.
+

@@ -49,9 +49,10 @@ Sizing summary
      - loop crossover 1 to 2.4 MHz over corners and levels, with settling
        under 400 ns
    * - VAGC floor
-     - 50 kOhm rppd at 5 uA under a copy of the shunt FET at turn-on
-     - 0.25 V under turn-on at every corner, so the branch stays above
-       100 times Rf in the dark
+     - 30 kOhm rppd at 5 uA under a copy of the shunt FET at turn-on, and
+       20 kOhm more in test mode
+     - 0.15 V under turn-on at every corner, so 40 uA p-p settles within
+       the run, and 0.25 V in test mode
 
 Headroom
 --------
@@ -468,17 +469,16 @@ benches over 30 fixed seeds at slow_cold and the DAC error bench over 30
 seeds at typical, and writes ``build/corners/table.md``. Its configuration,
 ``benches/crossings.toml``, adds the crossing corners to
 ``signoff/gulrx.toml``, so the core is simulated from its extraction.
+``signoff sim`` marks its rows "on the schematic" because the kit's
+inverter and tie cells stay schematics, and the netlist of each run holds
+the extracted core.
 
-It was run once, with ``python3 benches/run_corners.py --jobs 6`` on commit
-c3cf752, while three other simulation jobs shared the machine's 8 cores.
-Under that load the frontend bench did not finish within sign-off's 30
-minute limit at ss_bcs_cold, ss_bcs_hot and ff_wcs_hot, and the run was
-stopped before the frontend, powerup, stability and trip benches at the two
-last crossings and before every seeded run had ended. The swing span over
-mismatch (30 seeds at slow_cold) is therefore not measured yet and stays
-listed under ``corners`` in ``signoff/pending``. The trip bench at fs_cold
-and over seeds is from a separate run of the same runner. The table gives the worst figure
-of each bench that ended, against its row.
+It was run with ``make corners JOBS=8`` on commit 0381156, alone on the
+machine's 8 cores until its trip seeds, which shared it with a sign-off
+run. The crossings took 35 minutes. The runner was stopped during the trip
+seeds, so it wrote no ``table.md``, and the figures below were read from
+each run's own table. The table gives the worst figure of each bench
+against its row. The seeded runs follow it.
 
 .. list-table::
    :header-rows: 1
@@ -490,35 +490,35 @@ of each bench that ended, against its row.
      - sf, 85 C, 1.14 V
      - fs, -20 C, 1.32 V
    * - transimpedance (dBOhm, at least 66)
-     - 68.27
-     - 67.10
-     - 70.66
-     - 69.06
-     - 70.81
+     - 68.23
+     - 66.76
+     - 70.08
+     - 68.78
+     - 70.64
    * - bandwidth (MHz, at least 700)
-     - 992
-     - 952
-     - 851
-     - 912
-     - 1020
+     - 994
+     - 970
+     - 882
+     - 927
+     - 1030
    * - peaking (dB, at most 2)
-     - 1.25
-     - 1.01
-     - 0.89
-     - 1.11
-     - 1.69
+     - 1.26
+     - 1.00
+     - 0.92
+     - 1.12
+     - 1.68
    * - noise (pA/rtHz, at most 8)
-     - 5.43
-     - 6.63
-     - 5.84
-     - 6.21
-     - 4.96
+     - 5.45
+     - 6.75
+     - 6.01
+     - 6.30
+     - 5.01
    * - psrr (dB, at least 20)
-     - 21.87
-     - 23.14
+     - 21.78
+     - 23.13
      - 27.47
      - 24.35
-     - 28.39
+     - 28.40
    * - power (mW, at most 11)
      - 7.00
      - 7.12
@@ -526,14 +526,14 @@ of each bench that ended, against its row.
      - 7.45
      - 9.31
    * - TIA and AGC phase margin (deg, at least 45)
-     - 57.4, 73.4
-     - 60.0, 75.2
-     - 58.5, 69.6
-     - 57.8, 72.1
-     - stopped
+     - 57.0, 72.1
+     - 60.0, 75.0
+     - 58.6, 69.6
+     - 57.9, 72.1
+     - 53.3, 68.7
    * - cascode headroom, dark and full (mV, at least 50)
-     - 70.9
-     - 92.3
+     - 70.5
+     - 92.2
      - 106.5
      - 94.1
      - 99.2
@@ -541,8 +541,26 @@ of each bench that ended, against its row.
      - 0.966
      - 0.963
      - 0.858
-     - stopped
-     - stopped
+     - 0.943
+     - 0.888
+   * - swing span (dB, at most 3)
+     - 1.39
+     - 2.33
+     - 2.40
+     - 1.88
+     - 0.81
+   * - eye opening (%, at least 50)
+     - 78.8
+     - 79.2
+     - 84.0
+     - 81.7
+     - 81.9
+   * - AGC settling at 1.2 mA p-p (ns, at most 400)
+     - 241
+     - 307
+     - 315
+     - 304
+     - 247
    * - AGC_ACT low at code 2, high at code 3
      - yes
      - yes
@@ -555,27 +573,41 @@ of each bench that ended, against its row.
      - 33.4, missed
      - 76.8
      - 87.2
-   * - swing span, eye, settling
-     - timed out
-     - timed out
-     - timed out
-     - stopped
-     - stopped
 
-Every row that ended is met at every crossing but two, both in test mode:
-at ff with wcs resistors at 85 C the input device keeps 33 mV over its
-Vdsat in the on half of code 3, and at fs and -20 C AGC_ACT stays low at
-code 3. Both are listed in ``signoff/pending``. The transimpedance at ss with
-bcs resistors at 85 C is 67.1 dBOhm, 1.1 dB over its row.
+Every row is met at every crossing but two, both in test mode: at ff
+with wcs resistors at 85 C the input device keeps 33 mV over its Vdsat in
+the on half of code 3, and at fs and -20 C AGC_ACT stays low at code 3.
+Both are listed in ``signoff/pending``. The transimpedance at ss with bcs
+resistors at 85 C is 66.76 dBOhm, 0.76 dB over its row, since the raised
+floor lets the branch carry a little current in the dark. With the floor
+at 0.15 V under turn-on, 40 uA p-p is in regulation by the end of the run
+at most corners, and its swing then comes out 1.4 to 2.4 dB under the
+1.2 mA p-p swing at the same threshold. The detector holds the mean drop,
+and the ratio of swing to mean drop differs between the two levels, most
+likely because the TIA's bandwidth rises with AGC depth; this was not
+analysed further.
 
-The trip bench over 30 seeds at slow_cold was run on its own
-(``run_corners.py --only trip``, on the same design). AGC_ACT is high at
-code 2 in seeds 8 and 30 and low at code 3 in seeds 4, 7, 11, 17, 18 and
-19, so the trip does not yet hold within 50 uA over mismatch. The main
-contributors, estimated, are the comparator's test-mode level shift (about
-4 mV, from its 10 uA bias input, a 4 um by 2 um mirror output in the bias
-cell), the test copy of the shunt FET (2.7 mV), the detector's offset and
-the DAC's own mismatch.
+The frontend bench over 30 seeds at slow_cold (FC-7) took 74 minutes on
+8 cores in the same run. The swing span ranges from 0.06 to 4.22 dB and
+misses its row in one seed (28), where the 1.2 mA p-p swing is 77 mV
+against 125 mV at 40 uA p-p. Over the 30 seeds the 1.2 mA p-p swing ranges
+from 77 to 139 mV and the 40 uA p-p swing from 92 to 142 mV, and the two
+do not move together. The eye opening is 52.3 % at worst (seed 27, against
+the 50 % of the corner row) and the mean output level stays within -20.0
+and +11.6 mV. Before the floor was raised, the first 15 seeds of the same
+run on c3cf752 put the span over 3 dB in four of them, 5.01 dB at worst.
+The span over mismatch therefore stays listed (``swing_span_mismatch`` in
+``signoff/pending``). The 1.2 mA p-p swing follows the sum of the detector
+offset (3.3 mV of the 30 mV threshold, one standard deviation) and the
+offset between the TIA and its replica, so that sum must shrink without
+changing how the OTA averages the signal.
+
+The trip bench over seeds at slow_cold was stopped after 23 of its 30
+seeds, to free the machine, and the DAC error seeds did not run. In those
+23 seeds AGC_ACT is high at code 2 in seeds 5 and 8 and low at code 3 in
+seeds 4, 6, 7, 11, 17, 18 and 19. The first run of the trip seeds, on
+c3cf752 with the same test-mode floor, read 8 of 30 seeds wrong. The next
+section gives the analysis.
 
 Trip over mismatch
 ------------------

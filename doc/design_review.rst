@@ -70,9 +70,9 @@ First review of the plan
      - With VAGC parked near 0 V, strong light drives IN toward 2.5 V and the
        gates past their rating, and the 40 uA case stays unregulated.
      - serious
-     - VAGC rests at a floor 0.25 V below the shunt FET's turn-on, taken from a
-       copy of the FET. A limiter from IN into the input device's drain holds
-       IN with no supply.
+     - VAGC rests at a floor 0.15 V below the shunt FET's turn-on (0.25 V in
+       test mode), taken from a copy of the FET. A limiter from IN into the
+       input device's drain holds IN with no supply.
      - ``frontend`` prints peak V(IN), peak VAGC and shunt Vgs, and the 40 uA
        engagement time, and ``powerup`` runs each supply late. Met with the extracted core: peak V(IN) 0.97 V, peak VAGC 1.39 V (slow_cold), 40 uA engagement after 120 to 192 ns. The 2 mA and dark-to-light runs of ``make sweeps`` are not built yet.
    * - DR-7
@@ -228,8 +228,17 @@ core was simulated from its extracted layout.
        moves the swing, and the swing span over mismatch was never run.
      - serious
      - ``make corners`` runs the ``frontend`` bench over 30 fixed seeds at
-       slow_cold and prints the worst span, eye and mean level.
-     - Not measured yet. ``make corners`` is built and was run once, but with three other jobs on the machine its seeded runs had not ended when the session closed, and the frontend bench timed out at three crossings. Listed under ``corners`` in ``signoff/pending``.
+       slow_cold and prints the worst span, eye and mean level. The first
+       run showed that 40 uA p-p had not settled at 600 ns, so its swing did
+       not follow the threshold offsets as the 1.2 mA p-p swing does. The
+       VAGC floor was raised to 0.15 V under turn-on (0.25 V kept in test
+       mode).
+     - Not met. ``make corners`` on commit 0381156: the span misses 3 dB in
+       one seed of 30, 4.22 dB in seed 28 (before the floor was raised, 4
+       of the first 15 seeds, 5.01 dB at worst). Worst eye 52.3 %, mean
+       level within -20.0 and +11.6 mV. Listed as ``swing_span_mismatch``.
+       A detector with four times the area was tried and put the nominal
+       span at slow_cold at 3.18 dB.
    * - FC-8
      - In test mode the DAC toggles at 25 MHz, so the depth that DC light
        sets says little about the VAGC the comparator reads, and at

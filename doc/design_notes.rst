@@ -373,7 +373,9 @@ Margins
 
 The first cut met every row on the schematic, but with little room in three
 of them. The table compares its figures with those of the extracted core in
-the sign-off run named in the README (worst corner in brackets).
+the sign-off run on the design of c3cf752 (worst corner in brackets), before
+the VAGC floor was raised for the span over mismatch. The README gives the
+figures of the present design.
 
 .. list-table::
    :header-rows: 1

@@ -222,7 +222,7 @@ core was simulated from its extracted layout.
        drawn core's wiring was cut until the extracted bandwidth at
        slow_hot rose from 769 to 832 MHz. What was tried and rejected is in
        the design notes (section "Margins").
-     - Margins after extraction, in the run named in the README: supply rejection 0.99 dB (slow_cold), swing span 0.70 dB (slow_cold), transimpedance 1.1 dB at the ss, bcs, 85 C crossing (``make corners``), bandwidth 132 MHz (slow_hot), peaking 0.33 dB (fast_cold). The swing span over mismatch is not measured yet (FC-7).
+     - Margins after extraction, in the run named in the README (VAGC floor raised for FC-7): supply rejection 0.97 dB (slow_cold), swing span 0.96 dB (fast_cold), transimpedance 0.76 dB at the ss, bcs, 85 C crossing (``make corners``), bandwidth 139 MHz (slow_hot), peaking 0.34 dB (fast_cold). Over mismatch see FC-7.
    * - FC-7
      - The 40 uA p-p level sits near AGC onset, where the detector offset
        moves the swing, and the swing span over mismatch was never run.

@@ -28,8 +28,8 @@ AGC without light.
 
 ## Results
 
-Every figure below is from `signoff run signoff/gulrx.toml` made on the
-design of commit c3cf752 with signoff 1.6c, written out by
+Every figure below is from the `signoff run signoff/gulrx.toml` that
+`.ci/run` made in a fresh clone of commit c13543d (the design of 0381156), written out by
 `python3 benches/results_table.py` from that run's `spec/values.csv`. The
 drawn core (both TIAs, both shunt branches and the post-amplifier input pair)
 is simulated from its extracted layout, with capacitance only, and the other
@@ -39,19 +39,19 @@ model.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| transimpedance | at least 66 dBOhm | 69.08 dBOhm | fast_cold | extracted core, schematic rest |
-| bandwidth | at least 700 MHz | 831.7 MHz | slow_hot | extracted core, schematic rest |
-| bandwidth_stretch (stretch) | at least 900 MHz | 831.7 MHz | slow_hot | extracted core, schematic rest |
-| peaking | at most 2 dB | 1.673 dB | fast_cold | extracted core, schematic rest |
-| noise | at most 8 pA/rtHz | 6.017 pA/rtHz | slow_hot | extracted core, schematic rest |
-| noise_stretch (stretch) | at most 6 pA/rtHz | 6.017 pA/rtHz | slow_hot | extracted core, schematic rest |
-| swing_span | at most 3 dB | 2.295 dB | slow_cold | extracted core, schematic rest |
-| psrr | at least 20 dB | 20.99 dB | slow_cold | extracted core, schematic rest |
+| transimpedance | at least 66 dBOhm | 68.64 dBOhm | fast_cold | extracted core, schematic rest |
+| bandwidth | at least 700 MHz | 838.9 MHz | slow_hot | extracted core, schematic rest |
+| bandwidth_stretch (stretch) | at least 900 MHz | 838.9 MHz | slow_hot | extracted core, schematic rest |
+| peaking | at most 2 dB | 1.66 dB | fast_cold | extracted core, schematic rest |
+| noise | at most 8 pA/rtHz | 6.059 pA/rtHz | slow_hot | extracted core, schematic rest |
+| noise_stretch (stretch) | at most 6 pA/rtHz | 6.059 pA/rtHz | slow_hot | extracted core, schematic rest |
+| swing_span | at most 3 dB | 2.037 dB | fast_cold | extracted core, schematic rest |
+| psrr | at least 20 dB | 20.97 dB | slow_cold | extracted core, schematic rest |
 | psrr_mismatch | at least 20 dB | 25.74 dB | typical sample 26 | extracted core, schematic rest |
 | power | at most 11 mW | 8.029 mW | typical | extracted core, schematic rest |
-| function_typical | at least 70 % | 81.03 % | typical | extracted core, schematic rest |
-| function_corners | at least 50 % | 78.83 % | fast_cold | extracted core, schematic rest |
-| tia_stability | at least 45 deg | 54.15 deg | fast_cold | extracted core, schematic rest |
+| function_typical | at least 70 % | 81.65 % | typical | extracted core, schematic rest |
+| function_corners | at least 50 % | 78.81 % | fast_cold | extracted core, schematic rest |
+| tia_stability | at least 45 deg | 54.27 deg | fast_cold | extracted core, schematic rest |
 | agc_stability | at least 45 deg | 69.42 deg | typical | extracted core, schematic rest |
 | model_agreement | at most 1 dB | not measured | | |
 | logic_bench | at most 0  | not measured | | |
@@ -62,15 +62,15 @@ model.
 | peaking_regulation | at most 0  | 0  | typical | extracted core, schematic rest |
 | psrr_regulation | at most 0  | 0  | typical | extracted core, schematic rest |
 | stability_regulation | at most 0  | 0  | typical | extracted core, schematic rest |
-| input_peak_40u | at most 1.6 V | 0.7063 V | slow_cold | extracted core, schematic rest |
+| input_peak_40u | at most 1.6 V | 0.7061 V | slow_cold | extracted core, schematic rest |
 | input_peak_1m2 | at most 1.6 V | 0.9725 V | slow_cold | extracted core, schematic rest |
-| shunt_gate_peak | at most 1.6 V | 1.394 V | slow_cold | extracted core, schematic rest |
-| agc_settling | at most 400 ns | 369.8 ns | slow_hot | extracted core, schematic rest |
+| shunt_gate_peak | at most 1.6 V | 1.39 V | slow_cold | extracted core, schematic rest |
+| agc_settling | at most 400 ns | 369.1 ns | slow_hot | extracted core, schematic rest |
 | rppd_noise_check | at least 0.9 and at most 1.1  | 1 to 1  | typical, slow_hot | extracted core, schematic rest |
-| cascode_headroom | at least 50 mV | 64.79 mV | slow_cold | extracted core, schematic rest |
-| bleed_headroom | at least 150 mV | 338.5 mV | slow_cold | extracted core, schematic rest |
-| tail_headroom | at least 100 mV | 127.4 mV | slow_cold | extracted core, schematic rest |
-| clamp_headroom | at least 150 mV | 173 mV | fast_cold | extracted core, schematic rest |
+| cascode_headroom | at least 50 mV | 64.67 mV | slow_cold | extracted core, schematic rest |
+| bleed_headroom | at least 150 mV | 339.3 mV | slow_cold | extracted core, schematic rest |
+| tail_headroom | at least 100 mV | 127.1 mV | slow_cold | extracted core, schematic rest |
+| clamp_headroom | at least 150 mV | 172.7 mV | fast_cold | extracted core, schematic rest |
 | input_peak_vddh_late | at most 1.6 V | 0.9727 V | slow_cold | extracted core, schematic rest |
 | input_peak_vdd_late | at most 1.6 V | 0.9748 V | slow_cold | extracted core, schematic rest |
 | trip_measures | at most 0  | 0  | typical | extracted core, schematic rest |
@@ -89,18 +89,20 @@ runs the kit's DRC deck, LVS with Magic and netgen, the extraction, and one
 row on the core alone: its bandwidth in a bench that drives it as the
 photodiode does and loads it as the post-amplifier does (at least 700 MHz; 841 MHz at slow_hot, 978 MHz at typical, from `signoff run signoff/core.toml` on commit a5a161c).
 
-After extraction the thinnest margins are the peaking at fast_cold (0.33 dB
-under its row), the supply rejection at slow_cold (0.99 dB over), the swing
-span at slow_cold (0.70 dB under) and the AGC settling at slow_hot (30 ns).
-The bandwidth keeps 132 MHz over its row at slow_hot, and the transimpedance
-keeps 1.1 dB at the crossing of ss transistors with bcs resistors at 85 C
-(`make corners`). The swing span over mismatch has not been measured yet.
-The design notes give each margin, what was tried to raise it, and the
-crossing runs.
+After extraction the thinnest margins are the peaking at fast_cold (0.34 dB
+under its row), the supply rejection at slow_cold (0.97 dB over), the swing
+span at fast_cold (0.96 dB under) and the AGC settling at slow_hot (31 ns).
+The transimpedance keeps 0.76 dB at the crossing of ss transistors with bcs
+resistors at 85 C (`make corners`). Over 30 seeds at slow_cold the swing
+span misses its row in one seed (4.22 dB), and AGC_ACT reads the wrong code
+in about a third of the seeds; both stand in `signoff/pending`. The design
+notes give each margin, what was tried to raise it, and the crossing and
+seeded runs.
 
 The full table, with every corner, is `build/signoff/gulrx/spec/table.md`
 after a run. The eye plot is from `make tia` on the design of commit a5a161c (extracted
-core, typical: eye 81.0 % about 0 V, swing span 0.11 dB, settling 264 ns).
+core, typical: eye 81.0 % about 0 V, swing span 0.11 dB, settling 264 ns),
+before the VAGC floor was raised, and has not been made again since.
 The transimpedance plot is from the `peaking` bench of the first cut, with
 the schematic core at typical, and has not been made again since the core
 was drawn.
@@ -136,7 +138,7 @@ to show that the AGC needs no clock. `make check` is what CI runs.
 |---|---|
 | `make core` | draws the core with `layout/core.tcl` in Magic into `build/core/core.gds` |
 | `make lvs` | matches the drawn core with its schematic and writes `build/extracted/core.spice` |
-| `make corners` | runs the benches once at the crossing corners, and the frontend and trip benches over 30 seeds at slow_cold, into `build/corners/table.md` (about an hour on 8 cores) |
+| `make corners` | runs the benches once at the crossing corners, and the frontend and trip benches over 30 seeds at slow_cold, into `build/corners/table.md` (about two hours on 8 cores) |
 
 ## Ports
 

@@ -226,4 +226,4 @@ C {lab_pin.sym} 720 2890 0 0 {name=lMFSD lab=FX}
 C {lab_pin.sym} 680 2860 0 1 {name=lMFSG lab=TEST}
 C {lab_pin.sym} 720 2830 0 0 {name=lMFSS lab=FT}
 C {lab_pin.sym} 720 2860 0 0 {name=lMFSB lab=VDD}
-T {shorts RST in mission mode, about 1.5 kOhm} 840 2840 0 0 0.25 0.25 {}
+T {shorts RST in mission mode, near 1.5 kOhm by estimate} 840 2840 0 0 0.25 0.25 {}

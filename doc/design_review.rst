@@ -74,7 +74,7 @@ First review of the plan
        test mode), taken from a copy of the FET. A limiter from IN into the
        input device's drain holds IN with no supply.
      - ``frontend`` prints peak V(IN), peak VAGC and shunt Vgs, and the 40 uA
-       engagement time, and ``powerup`` runs each supply late. Met with the extracted core: peak V(IN) 0.97 V, peak VAGC 1.39 V (slow_cold), 40 uA engagement after 120 to 192 ns. The 2 mA and dark-to-light runs of ``make sweeps`` are not built yet.
+       engagement time, and ``powerup`` runs each supply late. Met with the extracted core: peak V(IN) 0.97 V, peak VAGC 1.39 V (slow_cold), 40 uA engagement after 120 to 192 ns (engagement measured before the floor was raised, not since). The 2 mA and dark-to-light runs of ``make sweeps`` are not built yet.
    * - DR-7
      - A rhigh integrator spans 75 to 153 ns and the plant gain spreads 2.6:1,
        so the crossover ranges from 1 to 5 MHz.
@@ -218,7 +218,8 @@ core was simulated from its extracted layout.
        resistors at 85 C and 1.14 V), before extraction and mismatch.
      - serious
      - The VAGC floor gap is set by an rppd in place of rhigh, so it stays
-       near 0.25 V at slow_cold and the 40 uA p-p case engages sooner. The
+       near its set value at slow_cold (0.25 V then, 0.15 V since FC-7) and
+       the 40 uA p-p case engages sooner. The
        drawn core's wiring was cut until the extracted bandwidth at
        slow_hot rose from 769 to 832 MHz. What was tried and rejected is in
        the design notes (section "Margins").

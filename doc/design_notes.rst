@@ -673,6 +673,19 @@ and the test-mode window must then be set again at every corner. The mean
 drop in test mode is the other half, and the next note shows that the
 detector cannot simply be made larger.
 
+The slope of -3.2 mV of VAGC per mV of drop is that of a FET in triode at a
+fixed current. With the drop of about 90 mV across the shunt FET and about
+0.3 V of overdrive, the gate must move by the ratio of the two for each
+millivolt that the drop moves, while the shunt current itself changes by
+only the drop offset over Rf, under 2 uA of the 250 uA window. The
+comparator reads VAGC against a copy held at a fixed drain-source voltage,
+so it turns a 4 mV detector offset into 12 mV of apparent depth. A test
+copy whose drain and source follow the low-passed REP_OUT and TIA_OUT
+would read the shunt current instead and leave the detector offset out,
+but it needs a buffer on each filter node, whose load the post-amplifier's
+mean subtraction also sees. That change was not made, and the trip over
+mismatch stays listed.
+
 Design failures and their fixes
 -------------------------------
 

@@ -4,226 +4,362 @@ K {}
 V {}
 S {}
 E {}
-T {AGC detector, integrator, floor and clamp} 0 -120 0 0 0.5 0.5 {}
-C {ipin.sym} -300 0 0 0 {name=p1 lab=TOUT}
-C {ipin.sym} -300 40 0 0 {name=p2 lab=ROUT}
-C {ipin.sym} -300 80 0 0 {name=p3 lab=TEST}
-C {ipin.sym} -300 120 0 0 {name=p4 lab=VLEV}
-C {ipin.sym} -300 160 0 0 {name=p5 lab=VBN}
-C {ipin.sym} -300 200 0 0 {name=p6 lab=IBH}
-C {opin.sym} -300 240 0 0 {name=p7 lab=LPT}
-C {opin.sym} -300 280 0 0 {name=p8 lab=LPR}
-C {opin.sym} -300 320 0 0 {name=p9 lab=VAGC}
-C {iopin.sym} -300 360 0 0 {name=p10 lab=VDD}
-C {iopin.sym} -300 400 0 0 {name=p11 lab=VDDH}
-C {iopin.sym} -300 440 0 0 {name=p12 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RLT w=0.5u l=38.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=lRLTa lab=TOUT}
-C {lab_pin.sym} 0 30 0 0 {name=lRLTb lab=LPT}
-T {20 kOhm, 30 ns with CLT} 140 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CLT model=cap_cmim w=31.5u l=31.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 0 {name=lCLTa lab=LPT}
-C {lab_pin.sym} 700 30 0 0 {name=lCLTb lab=VSS}
-T {1.5 pF, pole well above the loop crossover} 840 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RLR w=0.5u l=38.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 -30 0 0 {name=lRLRa lab=ROUT}
-C {lab_pin.sym} 1400 30 0 0 {name=lRLRb lab=LPR}
-T {matched to RLT, carries no DC so LPR is the plain replica mean} 1540 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 220 0 0 {name=CLR model=cap_cmim w=31.5u l=31.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 190 0 0 {name=lCLRa lab=LPR}
-C {lab_pin.sym} 0 250 0 0 {name=lCLRb lab=VSS}
-T {matched to CLT} 140 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 700 220 0 0 {name=RDR w=0.5u l=23.1u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 190 0 0 {name=lRDRa lab=ROUT}
-C {lab_pin.sym} 700 250 0 0 {name=lRDRb lab=DREF}
-T {12 kOhm, the threshold resistor, matched to Rf in material} 840 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 220 0 0 {name=CDR model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 190 0 0 {name=lCDRa lab=DREF}
-C {lab_pin.sym} 1400 250 0 0 {name=lCDRb lab=VSS}
-T {2.5 pF, 30 ns like the other filters} 1540 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MTA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 410 0 0 {name=lMTAD lab=TM}
-C {lab_pin.sym} -20 440 0 1 {name=lMTAG lab=VBN}
-C {lab_pin.sym} 20 470 0 0 {name=lMTAS lab=VSS}
-C {lab_pin.sym} 20 440 0 0 {name=lMTAB lab=VSS}
-T {two units in series give half a unit, 2.5 uA} 140 420 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 440 0 0 {name=MTB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 410 0 0 {name=lMTBD lab=DREF}
-C {lab_pin.sym} 680 440 0 1 {name=lMTBG lab=VBN}
-C {lab_pin.sym} 720 470 0 0 {name=lMTBS lab=TM}
-C {lab_pin.sym} 720 440 0 0 {name=lMTBB lab=VSS}
-T {2.5 uA in RDR puts DREF 30 mV under ROUT} 840 420 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 440 0 0 {name=MTT l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 410 0 0 {name=lMTTD lab=TT}
-C {lab_pin.sym} 1380 440 0 1 {name=lMTTG lab=VBN}
-C {lab_pin.sym} 1420 470 0 0 {name=lMTTS lab=VSS}
-C {lab_pin.sym} 1420 440 0 0 {name=lMTTB lab=VSS}
-T {one more unit triples the threshold in test mode} 1540 420 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MSW l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=lMSWD lab=DREF}
-C {lab_pin.sym} -20 660 0 1 {name=lMSWG lab=TEST}
-C {lab_pin.sym} 20 690 0 0 {name=lMSWS lab=TT}
-C {lab_pin.sym} 20 660 0 0 {name=lMSWB lab=VSS}
-T {test-mode switch} 140 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 660 0 0 {name=MP1 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 630 0 0 {name=lMP1D lab=C1}
-C {lab_pin.sym} 680 660 0 1 {name=lMP1G lab=DREF}
-C {lab_pin.sym} 720 690 0 0 {name=lMP1S lab=S1}
-C {lab_pin.sym} 720 660 0 0 {name=lMP1B lab=VSS}
-T {long L for offset, weak inversion at 10 uA} 840 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 660 0 0 {name=MP2 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 630 0 0 {name=lMP2D lab=C2}
-C {lab_pin.sym} 1380 660 0 1 {name=lMP2G lab=LPT}
-C {lab_pin.sym} 1420 690 0 0 {name=lMP2S lab=S2}
-C {lab_pin.sym} 1420 660 0 0 {name=lMP2B lab=VSS}
-T {matched to MP1} 1540 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 880 0 0 {name=RDEG w=0.5u l=23.1u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 850 0 0 {name=lRDEGa lab=S1}
-C {lab_pin.sym} 0 910 0 0 {name=lRDEGb lab=S2}
-T {12 kOhm sets the integrator Gm near 95 uS} 140 860 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 880 0 0 {name=MT1 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 850 0 0 {name=lMT1D lab=S1}
-C {lab_pin.sym} 680 880 0 1 {name=lMT1G lab=VBN}
-C {lab_pin.sym} 720 910 0 0 {name=lMT1S lab=VSS}
-C {lab_pin.sym} 720 880 0 0 {name=lMT1B lab=VSS}
-T {two 5 uA units} 840 860 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 880 0 0 {name=MT2 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 850 0 0 {name=lMT2D lab=S2}
-C {lab_pin.sym} 1380 880 0 1 {name=lMT2G lab=VBN}
-C {lab_pin.sym} 1420 910 0 0 {name=lMT2S lab=VSS}
-C {lab_pin.sym} 1420 880 0 0 {name=lMT2B lab=VSS}
-T {matched to MT1} 1540 860 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MK1 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 0 {name=lMK1D lab=K1}
-C {lab_pin.sym} -20 1100 0 1 {name=lMK1G lab=VDD}
-C {lab_pin.sym} 20 1130 0 0 {name=lMK1S lab=C1}
-C {lab_pin.sym} 20 1100 0 0 {name=lMK1B lab=VSS}
-T {keeps VDDH off the thin-oxide pair} 140 1080 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1100 0 0 {name=MK2 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 1070 0 0 {name=lMK2D lab=VAGC}
-C {lab_pin.sym} 680 1100 0 1 {name=lMK2G lab=VDD}
-C {lab_pin.sym} 720 1130 0 0 {name=lMK2S lab=C2}
-C {lab_pin.sym} 720 1100 0 0 {name=lMK2B lab=VSS}
-T {matched to MK1} 840 1080 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1100 0 0 {name=ML1 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 1130 0 0 {name=lML1D lab=K1}
-C {lab_pin.sym} 1380 1100 0 1 {name=lML1G lab=K1}
-C {lab_pin.sym} 1420 1070 0 0 {name=lML1S lab=VDDH}
-C {lab_pin.sym} 1420 1100 0 0 {name=lML1B lab=VDDH}
-T {mirror load on VDDH} 1540 1080 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1320 0 0 {name=ML2 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1350 0 0 {name=lML2D lab=VAGC}
-C {lab_pin.sym} -20 1320 0 1 {name=lML2G lab=K1}
-C {lab_pin.sym} 20 1290 0 0 {name=lML2S lab=VDDH}
-C {lab_pin.sym} 20 1320 0 0 {name=lML2B lab=VDDH}
-T {mirror output drives the integrator} 140 1300 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 700 1320 0 0 {name=CINT model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 1290 0 0 {name=lCINTa lab=VAGC}
-C {lab_pin.sym} 700 1350 0 0 {name=lCINTb lab=VSS}
-T {2.4 pF, loop crossover near 2 MHz} 840 1300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1320 0 0 {name=MH0 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 1350 0 0 {name=lMH0D lab=IBH}
-C {lab_pin.sym} 1380 1320 0 1 {name=lMH0G lab=IBH}
-C {lab_pin.sym} 1420 1290 0 0 {name=lMH0S lab=VDDH}
-C {lab_pin.sym} 1420 1320 0 0 {name=lMH0B lab=VDDH}
-T {10 uA diode, 5 uA per 4 um} 1540 1300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1540 0 0 {name=MHA l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 0 {name=lMHAD lab=VON}
-C {lab_pin.sym} -20 1540 0 1 {name=lMHAG lab=IBH}
-C {lab_pin.sym} 20 1510 0 0 {name=lMHAS lab=VDDH}
-C {lab_pin.sym} 20 1540 0 0 {name=lMHAB lab=VDDH}
-T {10 uA into the turn-on copy} 140 1520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1540 0 0 {name=MCP l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 1510 0 0 {name=lMCPD lab=VON}
-C {lab_pin.sym} 680 1540 0 1 {name=lMCPG lab=VON}
-C {lab_pin.sym} 720 1570 0 0 {name=lMCPS lab=VLEV}
-C {lab_pin.sym} 720 1540 0 0 {name=lMCPB lab=VSS}
-T {shunt-FET copy at 0.25 uA/um, the turn-on density} 840 1520 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1400 1540 0 0 {name=RSH w=0.5u l=57u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 1510 0 0 {name=lRSHa lab=VON}
-C {lab_pin.sym} 1400 1570 0 0 {name=lRSHb lab=FT}
-T {30 kOhm rppd at 5 uA holds the mission floor 0.15 V below turn-on, close enough for 40 uA p-p to settle} 1540 1520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1760 0 0 {name=MH1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 0 {name=lMH1D lab=VFG}
-C {lab_pin.sym} -20 1760 0 1 {name=lMH1G lab=IBH}
-C {lab_pin.sym} 20 1730 0 0 {name=lMH1S lab=VDDH}
-C {lab_pin.sym} 20 1760 0 0 {name=lMH1B lab=VDDH}
-T {5 uA into the follower copy} 140 1740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1760 0 0 {name=MFR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 1730 0 0 {name=lMFRD lab=VFG}
-C {lab_pin.sym} 680 1760 0 1 {name=lMFRG lab=VFG}
-C {lab_pin.sym} 720 1790 0 0 {name=lMFRS lab=FX}
-C {lab_pin.sym} 720 1760 0 0 {name=lMFRB lab=VSS}
-T {diode matched to MFL at a quarter of its current} 840 1740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1760 0 0 {name=MSX l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1730 0 0 {name=lMSXD lab=FX}
-C {lab_pin.sym} 1380 1760 0 1 {name=lMSXG lab=VBN}
-C {lab_pin.sym} 1420 1790 0 0 {name=lMSXS lab=VSS}
-C {lab_pin.sym} 1420 1760 0 0 {name=lMSXB lab=VSS}
-T {10 uA, half through RSH} 1540 1740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=MFL l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1950 0 0 {name=lMFLD lab=VDD}
-C {lab_pin.sym} -20 1980 0 1 {name=lMFLG lab=VFG}
-C {lab_pin.sym} 20 2010 0 0 {name=lMFLS lab=VAGC}
-C {lab_pin.sym} 20 1980 0 0 {name=lMFLB lab=VSS}
-T {floor follower, takes the full OTA sink current} 140 1960 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1980 0 0 {name=MHC l=1u w=20u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 2010 0 0 {name=lMHCD lab=VC}
-C {lab_pin.sym} 680 1980 0 1 {name=lMHCG lab=IBH}
-C {lab_pin.sym} 720 1950 0 0 {name=lMHCS lab=VDDH}
-C {lab_pin.sym} 720 1980 0 0 {name=lMHCB lab=VDDH}
-T {25 uA into the clamp reference} 840 1960 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1980 0 0 {name=MCC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1950 0 0 {name=lMCCD lab=VC}
-C {lab_pin.sym} 1380 1980 0 1 {name=lMCCG lab=VC}
-C {lab_pin.sym} 1420 2010 0 0 {name=lMCCS lab=VLEV}
-C {lab_pin.sym} 1420 1980 0 0 {name=lMCCB lab=VSS}
-T {shunt-FET copy at full-AGC density sets the clamp} 1540 1960 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MCR l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2230 0 0 {name=lMCRD lab=VCG}
-C {lab_pin.sym} -20 2200 0 1 {name=lMCRG lab=VCG}
-C {lab_pin.sym} 20 2170 0 0 {name=lMCRS lab=VC}
-C {lab_pin.sym} 20 2200 0 0 {name=lMCRB lab=VC}
-T {level shift matched to MCL} 140 2180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 2200 0 0 {name=MSR l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 2170 0 0 {name=lMSRD lab=VCG}
-C {lab_pin.sym} 680 2200 0 1 {name=lMSRG lab=VBN}
-C {lab_pin.sym} 720 2230 0 0 {name=lMSRS lab=VSS}
-C {lab_pin.sym} 720 2200 0 0 {name=lMSRB lab=VSS}
-T {half unit through MCR} 840 2180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2200 0 0 {name=MCL l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 2230 0 0 {name=lMCLD lab=VSS}
-C {lab_pin.sym} 1380 2200 0 1 {name=lMCLG lab=VCG}
-C {lab_pin.sym} 1420 2170 0 0 {name=lMCLS lab=VAGC}
-C {lab_pin.sym} 1420 2200 0 0 {name=lMCLB lab=VAGC}
-T {clamp, 2x MCR, off 130 mV below VC} 1540 2180 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2420 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 2390 0 0 {name=lCW1a lab=VAGC}
-C {lab_pin.sym} 0 2450 0 0 {name=lCW1b lab=VSS}
-T {VAGC route} 140 2400 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 700 2420 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 700 2390 0 0 {name=lCW2a lab=LPT}
-C {lab_pin.sym} 700 2450 0 0 {name=lCW2b lab=VSS}
-T {filter output route} 840 2400 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 2420 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 2390 0 0 {name=lCW3a lab=LPR}
-C {lab_pin.sym} 1400 2450 0 0 {name=lCW3b lab=VSS}
-T {filter output route} 1540 2400 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2640 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 2610 0 0 {name=lCW5a lab=DREF}
-C {lab_pin.sym} 0 2670 0 0 {name=lCW5b lab=VSS}
-T {threshold node} 140 2620 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 700 2640 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 700 2610 0 0 {name=lCW4a lab=K1}
-C {lab_pin.sym} 700 2670 0 0 {name=lCW4b lab=VSS}
-T {mirror gate} 840 2620 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1400 2860 0 0 {name=RST w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 2830 0 0 {name=lRSTa lab=FT}
-C {lab_pin.sym} 1400 2890 0 0 {name=lRSTb lab=FX}
-T {adds 20 kOhm in test mode, a 0.25 V gap that clears VAGC at code 2 with the DAC toggling} 1540 2840 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 2860 0 0 {name=MFS l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 2890 0 0 {name=lMFSD lab=FX}
-C {lab_pin.sym} 680 2860 0 1 {name=lMFSG lab=TEST}
-C {lab_pin.sym} 720 2830 0 0 {name=lMFSS lab=FT}
-C {lab_pin.sym} 720 2860 0 0 {name=lMFSB lab=VDD}
-T {shorts RST in mission mode, near 1.5 kOhm by estimate} 840 2840 0 0 0.25 0.25 {}
+T {AGC detector, integrator, floor and clamp} 0 -1120 0 0 0.5 0.5 {}
+T {filters} 0 -1000 0 0 0.35 0.35 {}
+T {threshold} 1100 -1000 0 0 0.35 0.35 {}
+T {OTA} 2420 -1000 0 0 0.35 0.35 {}
+T {integrator} 3200 -1000 0 0 0.35 0.35 {}
+T {floor} 3700 -1000 0 0 0.35 0.35 {}
+T {clamp} 5800 -1000 0 0 0.35 0.35 {}
+N 0 -900 3800 -900 {lab=VDD}
+N 0 -820 2660 -820 {lab=VDDH}
+N 2660 -820 2940 -820 {lab=VDDH}
+N 2940 -820 4180 -820 {lab=VDDH}
+N 4180 -820 4600 -820 {lab=VDDH}
+N 4600 -820 5560 -820 {lab=VDDH}
+N 5560 -820 5900 -820 {lab=VDDH}
+N 0 200 260 200 {lab=VSS}
+N 260 200 460 200 {lab=VSS}
+N 460 200 700 200 {lab=VSS}
+N 700 200 840 200 {lab=VSS}
+N 840 200 1180 200 {lab=VSS}
+N 1180 200 1340 200 {lab=VSS}
+N 1340 200 1500 200 {lab=VSS}
+N 1500 200 1900 200 {lab=VSS}
+N 1900 200 2660 200 {lab=VSS}
+N 2660 200 2940 200 {lab=VSS}
+N 2940 200 3400 200 {lab=VSS}
+N 3400 200 3560 200 {lab=VSS}
+N 3560 200 4600 200 {lab=VSS}
+N 4600 200 5900 200 {lab=VSS}
+N 5900 200 6620 200 {lab=VSS}
+N 0 -40 100 -40 {lab=TOUT}
+N 100 20 100 60 {lab=LPT}
+N 100 60 260 60 {lab=LPT}
+N 260 60 460 60 {lab=LPT}
+N 460 60 560 60 {lab=LPT}
+N 260 60 260 90 {lab=LPT}
+N 260 150 260 200 {lab=VSS}
+N 460 60 460 90 {lab=LPT}
+N 460 150 460 200 {lab=VSS}
+N 0 -440 60 -440 {lab=ROUT}
+N 60 -440 1040 -440 {lab=ROUT}
+N 60 -440 60 -240 {lab=ROUT}
+N 60 -240 240 -240 {lab=ROUT}
+N 240 -180 240 -140 {lab=LPR}
+N 240 -140 700 -140 {lab=LPR}
+N 700 -140 840 -140 {lab=LPR}
+N 840 -140 960 -140 {lab=LPR}
+N 700 -140 700 -110 {lab=LPR}
+N 700 -50 700 200 {lab=VSS}
+N 840 -140 840 -110 {lab=LPR}
+N 840 -50 840 200 {lab=VSS}
+N 1040 -380 1040 -340 {lab=DREF}
+N 1040 -340 1110 -340 {lab=DREF}
+N 1110 -340 1180 -340 {lab=DREF}
+N 1180 -340 1340 -340 {lab=DREF}
+N 1340 -340 1500 -340 {lab=DREF}
+N 1500 -340 1900 -340 {lab=DREF}
+N 1900 -340 2620 -340 {lab=DREF}
+N 1180 -340 1180 -310 {lab=DREF}
+N 1180 -250 1180 200 {lab=VSS}
+N 1340 -340 1340 -310 {lab=DREF}
+N 1340 -250 1340 200 {lab=VSS}
+N 1500 -340 1500 -310 {lab=DREF}
+N 1500 -280 1580 -280 {lab=VSS}
+N 1500 -250 1500 -220 {lab=TM}
+N 1500 -220 1500 -190 {lab=TM}
+N 1500 -160 1500 -130 {lab=VSS}
+N 1500 -130 1500 200 {lab=VSS}
+N 1900 -340 1900 -310 {lab=DREF}
+N 1900 -280 1980 -280 {lab=VSS}
+N 1900 -250 1900 -220 {lab=TT}
+N 1900 -220 1900 -190 {lab=TT}
+N 1900 -160 1900 -130 {lab=VSS}
+N 1900 -130 1900 200 {lab=VSS}
+N 2660 -820 2660 -790 {lab=VDDH}
+N 2660 -760 2660 -790 {lab=VDDH}
+N 2940 -820 2940 -790 {lab=VDDH}
+N 2940 -760 2940 -790 {lab=VDDH}
+N 2700 -760 2740 -760 {lab=K1}
+N 2740 -760 2800 -760 {lab=K1}
+N 2800 -760 2900 -760 {lab=K1}
+N 2740 -760 2740 -700 {lab=K1}
+N 2740 -700 2660 -700 {lab=K1}
+N 2800 -760 2800 -720 {lab=K1}
+N 2660 -730 2660 -700 {lab=K1}
+N 2660 -700 2660 -660 {lab=K1}
+N 2660 -660 2660 -630 {lab=K1}
+N 2940 -730 2940 -640 {lab=VAGC}
+N 2940 -640 2940 -630 {lab=VAGC}
+N 2660 -600 2740 -600 {lab=VSS}
+N 2940 -600 2860 -600 {lab=VSS}
+N 2660 -570 2660 -470 {lab=C1}
+N 2660 -470 2660 -370 {lab=C1}
+N 2940 -570 2940 -470 {lab=C2}
+N 2940 -470 2940 -370 {lab=C2}
+N 2660 -340 2740 -340 {lab=VSS}
+N 2940 -340 2860 -340 {lab=VSS}
+N 2660 -310 2660 -280 {lab=S1}
+N 2660 -280 2660 -240 {lab=S1}
+N 2660 -240 2660 -170 {lab=S1}
+N 2660 -240 2770 -240 {lab=S1}
+N 2830 -240 2940 -240 {lab=S2}
+N 2940 -310 2940 -280 {lab=S2}
+N 2940 -280 2940 -240 {lab=S2}
+N 2940 -240 2940 -170 {lab=S2}
+N 2660 -140 2660 -110 {lab=VSS}
+N 2660 -110 2660 200 {lab=VSS}
+N 2940 -140 2940 -110 {lab=VSS}
+N 2940 -110 2940 200 {lab=VSS}
+N 2940 -640 3400 -640 {lab=VAGC}
+N 3400 -640 3560 -640 {lab=VAGC}
+N 3560 -640 3660 -640 {lab=VAGC}
+N 3660 -640 3800 -640 {lab=VAGC}
+N 3800 -640 3800 -680 {lab=VAGC}
+N 3400 -640 3400 -590 {lab=VAGC}
+N 3400 -530 3400 200 {lab=VSS}
+N 3560 -640 3560 -590 {lab=VAGC}
+N 3560 -530 3560 200 {lab=VSS}
+N 3660 -640 3660 -760 {lab=VAGC}
+N 3800 -740 3800 -900 {lab=VDD}
+N 3800 -710 3720 -710 {lab=VSS}
+N 3840 -710 3980 -710 {lab=VFG}
+N 3980 -710 4120 -710 {lab=VFG}
+N 4120 -710 4180 -710 {lab=VFG}
+N 4140 -660 4120 -660 {lab=VFG}
+N 4120 -660 4120 -710 {lab=VFG}
+N 4180 -820 4180 -790 {lab=VDDH}
+N 4180 -760 4180 -790 {lab=VDDH}
+N 4180 -730 4180 -710 {lab=VFG}
+N 4180 -710 4180 -690 {lab=VFG}
+N 4180 -660 4260 -660 {lab=VSS}
+N 4180 -630 4180 -500 {lab=FX}
+N 4180 -500 4180 -360 {lab=FX}
+N 4180 -360 4600 -360 {lab=FX}
+N 4600 -820 4600 -790 {lab=VDDH}
+N 4600 -760 4600 -790 {lab=VDDH}
+N 4600 -730 4600 -710 {lab=VON}
+N 4600 -710 4600 -640 {lab=VON}
+N 4600 -710 4760 -710 {lab=VON}
+N 4760 -710 5040 -710 {lab=VON}
+N 5040 -710 5040 -690 {lab=VON}
+N 5040 -690 5040 -670 {lab=VON}
+N 5080 -640 5100 -640 {lab=VON}
+N 5100 -640 5100 -690 {lab=VON}
+N 5100 -690 5040 -690 {lab=VON}
+N 5040 -640 4960 -640 {lab=VSS}
+N 5040 -610 5040 -590 {lab=VLEV}
+N 4600 -580 4600 -540 {lab=FT}
+N 4600 -540 4600 -500 {lab=FT}
+N 4600 -540 4820 -540 {lab=FT}
+N 4820 -540 5360 -540 {lab=FT}
+N 5360 -540 5360 -500 {lab=FT}
+N 5360 -470 5280 -470 {lab=VDD}
+N 4600 -440 4600 -400 {lab=FX}
+N 4600 -400 4600 -360 {lab=FX}
+N 4600 -400 5360 -400 {lab=FX}
+N 5360 -400 5360 -440 {lab=FX}
+N 4600 -360 4600 -290 {lab=FX}
+N 4600 -260 4600 -230 {lab=VSS}
+N 4600 -230 4600 200 {lab=VSS}
+N 5560 -820 5560 -790 {lab=VDDH}
+N 5560 -760 5560 -790 {lab=VDDH}
+N 5520 -760 5500 -760 {lab=IBH}
+N 5500 -760 5500 -700 {lab=IBH}
+N 5500 -700 5560 -700 {lab=IBH}
+N 5560 -730 5560 -700 {lab=IBH}
+N 5560 -700 5560 -660 {lab=IBH}
+N 5900 -820 5900 -790 {lab=VDDH}
+N 5900 -760 5900 -790 {lab=VDDH}
+N 5900 -730 5900 -710 {lab=VC}
+N 5900 -710 5900 -690 {lab=VC}
+N 5900 -690 5900 -650 {lab=VC}
+N 5900 -620 5900 -650 {lab=VC}
+N 5860 -620 5840 -620 {lab=VCG}
+N 5840 -620 5840 -570 {lab=VCG}
+N 5840 -570 5900 -570 {lab=VCG}
+N 5900 -590 5900 -570 {lab=VCG}
+N 5900 -570 5900 -540 {lab=VCG}
+N 5900 -540 5900 -520 {lab=VCG}
+N 5900 -520 5900 -470 {lab=VCG}
+N 5900 -440 5900 -410 {lab=VSS}
+N 5900 -410 5900 200 {lab=VSS}
+N 5900 -690 6340 -690 {lab=VC}
+N 6340 -690 6340 -670 {lab=VC}
+N 6340 -670 6340 -650 {lab=VC}
+N 6380 -620 6400 -620 {lab=VC}
+N 6400 -620 6400 -670 {lab=VC}
+N 6400 -670 6340 -670 {lab=VC}
+N 6340 -620 6260 -620 {lab=VSS}
+N 6340 -590 6340 -570 {lab=VLEV}
+N 5900 -520 6580 -520 {lab=VCG}
+N 6620 -520 6620 -550 {lab=VAGC}
+N 6620 -550 6620 -600 {lab=VAGC}
+N 6620 -490 6620 200 {lab=VSS}
+C {ipin.sym} 0 -40 0 0 {name=p1 lab=TOUT}
+C {ipin.sym} 0 -440 0 0 {name=p2 lab=ROUT}
+C {ipin.sym} 0 -740 0 0 {name=p3 lab=TEST}
+C {ipin.sym} 0 -700 0 0 {name=p4 lab=VLEV}
+C {ipin.sym} 0 -660 0 0 {name=p5 lab=VBN}
+C {ipin.sym} 0 -620 0 0 {name=p6 lab=IBH}
+C {opin.sym} 560 60 0 0 {name=p7 lab=LPT}
+C {opin.sym} 960 -140 0 0 {name=p8 lab=LPR}
+C {opin.sym} 3660 -760 0 0 {name=p9 lab=VAGC}
+C {iopin.sym} 0 -900 0 1 {name=p10 lab=VDD}
+C {iopin.sym} 0 -820 0 1 {name=p11 lab=VDDH}
+C {iopin.sym} 0 200 0 1 {name=p12 lab=VSS}
+C {sg13g2_pr/rppd.sym} 100 -10 0 0 {name=RLT w=0.5u l=38.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {20 kOhm, 30 ns with CLT} 160 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 120 0 0 {name=CLT model=cap_cmim w=31.5u l=31.5u m=1 spiceprefix=X}
+T {1.5 pF, pole well above
+the loop crossover} 280 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 460 120 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+T {filter output route} 480 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 240 -210 0 0 {name=RLR w=0.5u l=38.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {matched to RLT, carries no DC,
+so LPR is the plain replica mean} 300 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 -80 0 0 {name=CLR model=cap_cmim w=31.5u l=31.5u m=1 spiceprefix=X}
+T {matched to CLT} 720 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 -80 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+T {filter output route} 860 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 -410 0 0 {name=RDR w=0.5u l=23.1u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {12 kOhm threshold resistor,
+matched to Rf in material} 1100 -500 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1110 -340 0 0 {name=l1 lab=DREF}
+C {sg13g2_pr/cap_cmim.sym} 1180 -280 0 0 {name=CDR model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
+T {2.5 pF, 30 ns like
+the other filters} 1200 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1340 -280 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
+T {threshold node} 1360 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -280 0 0 {name=MTB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 -280 0 0 {name=l2 lab=VBN}
+C {lab_pin.sym} 1580 -280 0 1 {name=l3 lab=VSS}
+T {2.5 uA in RDR puts DREF
+30 mV under ROUT} 1640 -310 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1500 -220 0 0 {name=l4 lab=TM}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -160 0 0 {name=MTA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 -160 0 0 {name=l5 lab=VBN}
+T {two units in series give
+half a unit, 2.5 uA} 1610 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -280 0 0 {name=MSW l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1860 -280 0 0 {name=l6 lab=TEST}
+C {lab_pin.sym} 1980 -280 0 1 {name=l7 lab=VSS}
+T {test-mode switch} 2040 -310 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1900 -220 0 0 {name=l8 lab=TT}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -160 0 0 {name=MTT l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1860 -160 0 0 {name=l9 lab=VBN}
+T {one more unit triples
+the threshold in test mode} 2010 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2680 -760 0 1 {name=ML1 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror load on VDDH} 2580 -790 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2920 -760 0 0 {name=ML2 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror output drives
+the integrator} 3020 -790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 -690 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2800 -660 0 0 {name=l10 lab=VSS}
+T {mirror gate} 2820 -650 0 0 0.2 0.2 {}
+C {lab_wire.sym} 2660 -660 0 0 {name=l11 lab=K1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2640 -600 0 0 {name=MK1 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -600 0 0 {name=l12 lab=VDD}
+C {lab_pin.sym} 2740 -600 0 1 {name=l13 lab=VSS}
+T {keeps VDDH off the
+thin-oxide pair} 2560 -650 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2960 -600 0 1 {name=MK2 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 -600 0 1 {name=l14 lab=VDD}
+C {lab_pin.sym} 2860 -600 0 0 {name=l15 lab=VSS}
+T {matched to MK1} 3040 -590 0 0 0.2 0.2 {}
+C {lab_wire.sym} 2660 -470 0 0 {name=l16 lab=C1}
+C {lab_wire.sym} 2940 -470 0 0 {name=l17 lab=C2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -340 0 0 {name=MP1 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2740 -340 0 1 {name=l18 lab=VSS}
+T {long L for offset,
+weak inversion at 10 uA} 2560 -400 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 -340 0 1 {name=MP2 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 -340 0 1 {name=l19 lab=LPT}
+C {lab_pin.sym} 2860 -340 0 0 {name=l20 lab=VSS}
+T {matched to MP1} 3040 -390 0 0 0.2 0.2 {}
+C {lab_wire.sym} 2660 -280 0 0 {name=l21 lab=S1}
+C {lab_wire.sym} 2940 -280 0 0 {name=l22 lab=S2}
+C {sg13g2_pr/rppd.sym} 2800 -240 3 1 {name=RDEG w=0.5u l=23.1u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {12 kOhm sets the
+integrator Gm near 95 uS} 2560 -270 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -140 0 0 {name=MT1 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -140 0 0 {name=l23 lab=VBN}
+T {two 5 uA units} 2560 -180 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 -140 0 1 {name=MT2 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 -140 0 1 {name=l24 lab=VBN}
+T {matched to MT1} 3040 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3400 -560 0 0 {name=CINT model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+T {2.4 pF, loop crossover
+near 2 MHz} 3420 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3560 -560 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+T {VAGC route} 3580 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3820 -710 0 1 {name=MFL l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 -710 0 0 {name=l25 lab=VSS}
+T {floor follower, takes the
+full OTA sink current} 3860 -800 0 0 0.2 0.2 {}
+C {lab_wire.sym} 3980 -710 0 0 {name=l26 lab=VFG}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4160 -760 0 0 {name=MH1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4140 -760 0 0 {name=l27 lab=IBH}
+T {5 uA into the
+follower copy} 4290 -790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4160 -660 0 0 {name=MFR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4260 -660 0 1 {name=l28 lab=VSS}
+T {diode matched to MFL
+at a quarter of its current} 4330 -680 0 0 0.2 0.2 {}
+C {lab_wire.sym} 4180 -500 0 0 {name=l29 lab=FX}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4580 -760 0 0 {name=MHA l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4560 -760 0 0 {name=l30 lab=IBH}
+T {10 uA into the
+turn-on copy} 4710 -790 0 0 0.2 0.2 {}
+C {lab_wire.sym} 4760 -710 0 0 {name=l31 lab=VON}
+C {sg13g2_pr/rppd.sym} 4600 -610 0 0 {name=RSH w=0.5u l=57u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {30 kOhm at 5 uA holds the
+mission floor 0.15 V below
+turn-on, close enough for
+40 uA p-p to settle} 4720 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5060 -640 0 1 {name=MCP l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4960 -640 0 0 {name=l32 lab=VSS}
+C {lab_pin.sym} 5040 -590 0 1 {name=l33 lab=VLEV}
+T {shunt-FET copy at 0.25 uA/um,
+the turn-on density} 5140 -670 0 0 0.2 0.2 {}
+C {lab_wire.sym} 4820 -540 0 0 {name=l34 lab=FT}
+C {sg13g2_pr/rppd.sym} 4600 -470 0 0 {name=RST w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {adds 20 kOhm in test mode,
+a 0.25 V gap that clears
+VAGC at code 2 with the
+DAC toggling} 4720 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5380 -470 0 1 {name=MFS l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5400 -470 0 1 {name=l35 lab=TEST}
+C {lab_pin.sym} 5280 -470 0 0 {name=l36 lab=VDD}
+T {shorts RST in mission mode,
+near 1.5 kOhm by estimate} 5460 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4580 -260 0 0 {name=MSX l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4560 -260 0 0 {name=l37 lab=VBN}
+T {10 uA, half through RSH} 4710 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5540 -760 0 0 {name=MH0 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5560 -660 0 1 {name=l38 lab=IBH}
+T {10 uA diode,
+5 uA per 4 um} 5670 -790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5880 -760 0 0 {name=MHC l=1u w=20u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5860 -760 0 0 {name=l39 lab=IBH}
+T {25 uA into the
+clamp reference} 6010 -790 0 0 0.2 0.2 {}
+C {lab_wire.sym} 5900 -710 0 0 {name=l40 lab=VC}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5880 -620 0 0 {name=MCR l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {level shift
+matched to MCL} 6010 -650 0 0 0.2 0.2 {}
+C {lab_wire.sym} 5900 -540 0 0 {name=l41 lab=VCG}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5880 -440 0 0 {name=MSR l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5860 -440 0 0 {name=l42 lab=VBN}
+T {half unit through MCR} 6010 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6360 -620 0 1 {name=MCC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6260 -620 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 6340 -570 0 1 {name=l44 lab=VLEV}
+T {shunt-FET copy at full-AGC
+density sets the clamp} 6440 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6600 -520 0 0 {name=MCL l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6620 -600 0 1 {name=l45 lab=VAGC}
+T {clamp, 2x MCR,
+off 130 mV below VC} 6730 -550 0 0 0.2 0.2 {}

@@ -2,6 +2,7 @@
 
 CELLS := bias core postamp agc_detector agc_comparator test_dac
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LOGIC := build/logic/sequencer.spice build/logic/test_gate.spice
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -11,8 +12,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: netlist
 
-# Netlist every leaf cell from its xschem schematic
-netlist: $(NETLISTS)
+# Netlist every leaf cell from its xschem schematic, and the sequencer from its RTL
+netlist: $(NETLISTS) $(LOGIC)
 
 build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -70,14 +71,34 @@ lvs:
 	$(MAKE) --no-print-directory core build/netlist/core.spice
 	signoff extract signoff/core.toml core
 
-model:
-	@echo "make model: not built yet (the real-number SystemVerilog model)"; exit 1
+# Map the test sequencer and its output gate to kit cells for the transistor runs
+.PHONY: sequencer
+sequencer: $(LOGIC)
 
-testmode:
-	@echo "make testmode: not built yet (needs the test sequencer)"; exit 1
+$(LOGIC) &: rtl/gulrx_sequencer.sv rtl/gulrx_test_gate.sv flow/synth.tcl flow/spice_netlist.py
+	@mkdir -p build/logic build/sequencer
+	NETLIST_DIR=build/sequencer yosys -q -l build/sequencer/synth.log -c flow/synth.tcl
+	$(PYTHON) flow/spice_netlist.py build/sequencer/sequencer.json build/logic/sequencer.spice \
+		--top gulrx_sequencer --pins "TCLK TEST_EN AGC_ACT TEST CODE0 CODE1 CODE2 TDO VDD VSS"
+	$(PYTHON) flow/spice_netlist.py build/sequencer/test_gate.json build/logic/test_gate.spice \
+		--top gulrx_test_gate --pins "TEST_EN TEST_Q CODE_Q0 CODE_Q1 CODE_Q2 TDO_Q TEST CODE0 CODE1 CODE2 TDO VDD VSS"
 
-sweeps:
-	@echo "make sweeps: not built yet (long eye and AGC sweeps)"; exit 1
+# Real-number model against the transistors at typical
+model: pydeps netlist core
+	signoff sim signoff/gulrx.toml model --corner typical
+
+# Tester sequence on transistors with the gate-level sequencer, every locked corner
+testmode: pydeps netlist lvs
+	$(PYTHON) benches/run_testmode.py --jobs $(or $(JOBS),4)
+
+# Datasheet curves at typical, written to doc/
+.PHONY: plots
+plots: pydeps netlist
+	$(PYTHON) benches/run_plots.py
+
+# Swing against level, dark-to-light steps and overload at typical
+sweeps: pydeps netlist lvs
+	$(PYTHON) benches/run_sweeps.py --jobs $(or $(JOBS),4)
 
 clean:
 	rm -rf build

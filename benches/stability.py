@@ -110,11 +110,25 @@ def instance_path(lines, target):
     raise RuntimeError(f"no instance path from the receiver to {target}")
 
 
+def top_level(name="gulrx.spice"):
+    """Return the hand-written top level without the cells that signoff gives, other includes made absolute."""
+    lines = []
+    for line in (ROOT / "spice" / name).read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line)
+        if match and "build/netlist/" in match[1]:
+            continue
+        if match:
+            target = (ROOT / "spice" / match[1]).resolve()
+            lines += top_level(target.name) if target.parent == ROOT / "spice" else [f".include {target}"]
+            continue
+        lines.append(line)
+    return lines
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     netlist = expand(os.environ["SIGNOFF_NETLIST"])
-    top = [line for line in (ROOT / "spice" / "gulrx.spice").read_text().splitlines()
-           if not re.match(r"\s*\.include\s+\S*build/netlist/", line)]
+    top = top_level()
 
     # Put the probes into the cells and find their instance paths
     print("stability: inserting the double-injection probes", file=sys.stderr)

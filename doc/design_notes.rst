@@ -888,3 +888,15 @@ Raised floor in test mode
    floor resistor, and a PMOS switch gated by TEST shorts it in mission
    mode, so test mode keeps the 0.25 V gap with which the trip was set.
 
+
+CI over its 20 minutes
+   The CI run on commit c13543d took 22.1 minutes on 8 cores (147 CPU
+   minutes). Its longest runs were the frontend bench, 16 to 17 minutes a
+   corner, and the powerup bench, 10 minutes a corner. The frontend's step
+   limit is now 40 ps, 20 points a bit, instead of 20 ps. Both limits were
+   run side by side on the same deck at typical: the 40 ps run took 10
+   minutes against 17, the eye moved from 81.65 to 81.13 %, the swing span from 1.09 to
+   1.19 dB and the settling from 264.0 to 265.2 ns. A 10 ps limit stopped
+   with a time step too small at 42 ns. The powerup bench's limit went from
+   50 to 100 ps, which left both input peaks within 0.01 mV at typical. It
+   took 8 minutes on a busy machine, against 9.6 in the CI run.

@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "benches/sweeps.toml"
 LEVELS = ["10u", "20u", "40u", "100u", "300u", "600u", "1.2m", "2m"]
 STEPS = ["40u", "1.2m", "2m"]
-FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)")
+FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?=\s|$)")
 
 
 def jobs(corner):
@@ -82,13 +82,19 @@ def main():
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--out", default="build/sweeps")
     parser.add_argument("--only", help="run only the jobs whose label contains this text")
+    parser.add_argument("--table-only", action="store_true", help="write the table from the runs already in the folder")
     arguments = parser.parse_args()
     out = ROOT / arguments.out
     all_jobs = jobs(arguments.corner)
     if arguments.only:
         all_jobs = [job for job in all_jobs if arguments.only in job["label"]]
     print(f"{len(all_jobs)} sweep runs at {arguments.corner} on at most {arguments.jobs} cores", flush=True)
-    run(all_jobs, arguments.jobs, out)
+    if arguments.table_only:
+        for job in all_jobs:
+            job["figures"] = read_figures(job, out)
+            job["crashed"] = not job["figures"]
+    else:
+        run(all_jobs, arguments.jobs, out)
     write_table(all_jobs, out)
     crashed = [job["label"] for job in all_jobs if job["crashed"]]
     for label in crashed:

@@ -22,9 +22,9 @@ def main():
     out = ROOT / arguments.out
 
     # Run every corner through signoff sim
-    print(f"running the tester sequence at {arguments.corners} on {arguments.jobs} cores into {out}", flush=True)
+    print(f"running the tester sequence at {arguments.corners} on {arguments.jobs} cores into {out / 'runs'}", flush=True)
     result = subprocess.run(["signoff", "sim", CONFIG, "testmode", "--corner", arguments.corners,
-                             "-j", str(arguments.jobs), "--out", str(out)], cwd=ROOT)
+                             "-j", str(arguments.jobs), "--out", str(out / "runs")], cwd=ROOT)
 
     # Collect each corner's signature, failures included
     lines = ["# gulrx tester sequence on transistors", "",
@@ -34,7 +34,7 @@ def main():
              "|---|---|---|---|---|"]
     failures = 0
     for corner in arguments.corners.split(","):
-        log = out / "spec" / "testmode" / corner / "post.log"
+        log = out / "runs" / "spec" / "testmode" / corner / "post.log"
         text = log.read_text(errors="replace") if log.exists() else ""
         bits = re.search(r"^signature_bits = (0b[01]{8})", text, re.M)
         errors = re.search(r"^signature_errors = (\d+)", text, re.M)

@@ -22,7 +22,7 @@ SETTLE_TOLERANCE_V = 0.01
 def figures(folder, light_start_s):
     data = read_wrdata(pathlib.Path(folder) / "sweep.dat", ["diff", "vagc"])
     time = data["time"]
-    stop = light_start_s + RUN_S
+    stop = min(light_start_s + RUN_S, time[-1])
     window = (stop - PERIOD_S, stop)
     print(f"reading {len(time)} points from {folder}, light from {light_start_s * 1e9:g} ns")
 

@@ -25,15 +25,15 @@ module gulrx_model #(
     // detector filters, threshold and integrator
     parameter real TAU_FILTER = 36.85e-9,
     parameter real TAU_REFERENCE = 30.23e-9,
-    parameter real THRESHOLD_MISSION = 28.45e-3,
-    parameter real THRESHOLD_TEST = 86.01e-3,
-    parameter real THRESHOLD_SLOPE_MISSION = 20.25e-3,
-    parameter real THRESHOLD_SLOPE_TEST = 35.47e-3,
-    parameter real VAGC_REFERENCE_MISSION = 1.2,
-    parameter real VAGC_REFERENCE_TEST = 0.95,
-    parameter real GM_OTA = 78.54e-6,
-    parameter real I_OTA_SOURCE = 17.48e-6,
-    parameter real I_OTA_SINK = 13.72e-6,
+    parameter real THRESHOLD_MISSION = 29.99e-3,
+    parameter real THRESHOLD_TEST = 87.93e-3,
+    parameter real THRESHOLD_SLOPE_MISSION = 35.22e-3,
+    parameter real THRESHOLD_SLOPE_TEST = 9.808e-3,
+    parameter real VAGC_REFERENCE_MISSION = 1.21,
+    parameter real VAGC_REFERENCE_TEST = 0.9999,
+    parameter real GM_OTA = 78.55e-6,
+    parameter real I_OTA_SOURCE = 17.34e-6,
+    parameter real I_OTA_SINK = 13.89e-6,
     parameter real C_INT = 2.62e-12,
     parameter real VAGC_FLOOR_MISSION = 0.935,
     parameter real VAGC_FLOOR_TEST = 0.7749,
@@ -59,7 +59,7 @@ module gulrx_model #(
     parameter real VAGC_TRIP_MISSION = 1.143,
     parameter real VAGC_TRIP_TEST = 0.9591,
 
-    // time step in ps
+    // time step
     parameter int STEP_PS = 10
 ) (
     input real iph,
@@ -74,10 +74,11 @@ module gulrx_model #(
 
   localparam real STEP = STEP_PS * 1.0e-12;
 
-  // TIA node deviations from the dark level
+  // TIA node deviations from the dark level, and Zt0(R) of the present state for waveform viewing
   real v_in = 0.0;
   real v_out = 0.0;
   real i_branch = 0.0;
+  real transimpedance = 0.0;
 
   // detector, integrator, post-amplifier and DAC states
   real low_passed = 0.0;
@@ -126,6 +127,7 @@ module gulrx_model #(
 
     // Input device gm, rising with V(IN) as a square-law device does, as a secant
     g_input = GM + 0.5 * GM_RISE * v_in;
+    transimpedance = (g_input / g_total - 1.0) / (g_input + 1.0 / ROUT);
 
     // Step both TIA nodes by the trapezoidal rule, M dx/dt = b - A x
     h = 0.5 * STEP * g_total;
@@ -161,7 +163,8 @@ module gulrx_model #(
     end
     floor = test ? VAGC_FLOOR_TEST : VAGC_FLOOR_MISSION;
     if (time_s < T_START) floor = 0.0;
-    else if (time_s < T_START + 20.0 * TAU_START) floor = floor - (floor - VAGC_START) * $exp((T_START - time_s) / TAU_START);
+    else if (time_s < T_START + 20.0 * TAU_START)
+      floor = floor - (floor - VAGC_START) * $exp((T_START - time_s) / TAU_START);
     if (v_agc < floor) v_agc = floor;
     if (v_agc > VAGC_CLAMP) v_agc = VAGC_CLAMP;
 

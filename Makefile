@@ -96,9 +96,13 @@ testmode: pydeps netlist lvs
 plots: pydeps netlist
 	$(PYTHON) benches/run_plots.py
 
-# Swing against level, dark-to-light steps and overload at typical
+# Swing against level, dark-to-light steps and overload at typical, and the model's longer records
 sweeps: pydeps netlist lvs
 	$(PYTHON) benches/run_sweeps.py --jobs $(or $(JOBS),4)
+	rm -rf build/sweeps/model_bench
+	signoff sim signoff/gulrx.toml model --corner typical --out build/sweeps/model_bench
+	$(PYTHON) benches/model_sweeps.py build/sweeps/model_bench/spec/model/typical
+	$(PYTHON) benches/plot_sweeps.py
 
 clean:
 	rm -rf build

@@ -80,6 +80,11 @@ if __name__ == "__main__":
     parser.add_argument("--runs", default=str(ROOT / "build" / "sweeps" / "runs"))
     parser.add_argument("--levels-png", default=str(ROOT / "doc" / "swing_vs_level_typical.png"))
     parser.add_argument("--steps-png", default=str(ROOT / "doc" / "step_typical.png"))
+    parser.add_argument("--model-levels", default=str(ROOT / "build" / "sweeps" / "model" / "levels.txt"),
+                        help="swing against level from benches/model_sweeps.py, drawn when present")
     arguments = parser.parse_args()
-    plot_levels(pathlib.Path(arguments.runs), [], arguments.levels_png)
+    model_path = pathlib.Path(arguments.model_levels)
+    model_points = [tuple(map(float, line.split())) for line in model_path.read_text().splitlines()] if model_path.exists() else []
+    print(f"model curve: {model_path if model_points else 'none'}")
+    plot_levels(pathlib.Path(arguments.runs), [(level, swing) for level, swing in model_points], arguments.levels_png)
     plot_steps(pathlib.Path(arguments.runs), arguments.steps_png)

@@ -103,10 +103,13 @@ Second review of the plan
      - serious
      - TEST_EN low must reset the sequencer asynchronously, and the threshold
        select, DAC enable and DAC code must be gated by unsynchronised
-       TEST_EN. Until the sequencer exists, the top level drives the threshold
-       select and the DAC enable from TEST_EN directly and ties the code low.
-     - ``make tclk-stopped`` for the present top level. The sequencer case
-       (power-up with TCLK stopped) stands in ``signoff/pending``.
+       TEST_EN. The sequencer's output gate ANDs each of them, and TDO, with
+       TEST_EN.
+     - Built. The ``sequencer`` bench runs a power-up case with TCLK
+       stopped and checks that the outputs are known with the DAC off, and
+       the Icarus reset test finds no unknown output bit on the RTL or the
+       gate netlist (``logic_bench`` and ``logic_reset`` rows, 0 and 0).
+       ``make tclk-stopped`` runs the receiver with TCLK held low.
    * - R2-2
      - TDO is low before the signature, which also starts with zeros, so a
        tester that starts one cycle early reads a bad die as good.
@@ -114,7 +117,10 @@ Second review of the plan
      - One high start bit on TDO before the eight signature bits, TDO changed
        on a stated TCLK edge, and a logic bench that decodes from TDO alone
        with TEST_EN at varied phases.
-     - Not built yet, in ``signoff/pending``.
+     - Built. The ``sequencer`` bench decodes from TDO alone with TEST_EN
+       rising at five phases of TCLK, checks that TDO changes only while
+       TCLK is low, and gives 0 failures. The planted fault that registers
+       TDO on the rising edge gives 52 failures.
    * - R2-3
      - With VDD up before VDDH and the fibre lit, VAGC sits at 0 V and IN heads
        for 2.5 V.
@@ -264,3 +270,36 @@ core was simulated from its extracted layout.
      - ``signoff run signoff/core.toml``: DRC and LVS pass, the core's own
        bandwidth row (841 MHz at slow_hot, extracted), and the planted layout fault (the replica's
        RIN join left out) fails LVS.
+   * - FC-11
+     - The AGC pins the settled amplitude near twice the threshold times the
+       post-amplifier gain, so a model with R(VAGC), its poles or its loop
+       time constant off by a factor of two still agrees within 1 dB on it.
+     - serious
+     - The model bench also compares, for model and transistors at the same
+       corner, VAGC settled at 600 uA p-p, the AGC settling time from
+       power-up and VAGC in test mode with code 3 toggling. The planted
+       model fault draws the integrator capacitor a tenth of its size.
+     - Rows ``model_vagc`` (20 mV), ``model_settling`` (20 %) and
+       ``model_vagc_test`` (20 mV) at every locked corner. In ``signoff sim``
+       of the model bench at each corner the worst errors were 0.17 dB of
+       amplitude, 5.8 mV of VAGC, 5.7 % of settling and 5.0 mV of test-mode
+       VAGC. Under the planted fault the model's integrator reads 0.46 pF
+       and its loop time constant 14 ns at typical, the transistors' VAGC
+       still rings at 600 ns so ``model_settling`` has no figure, and
+       ``agc_stability`` falls to 39.1 deg, the row that the fault entry
+       names.
+   * - FC-12
+     - About 25 flip-flops of kit cells add over a thousand transistors, so
+       a frontend run with the whole gate-level sequencer would take most of
+       an hour and CI several CPU-hours.
+     - serious
+     - The sequencer is synthesised onto sg13g2_stdcell by the build
+       (``make sequencer``, Yosys) and written as SPICE of kit cells. The
+       mission top level ``gulrx`` carries only its output gate (five
+       and2 cells), through which TEST_EN low holds the DAC off, its code at
+       0, the threshold at its mission value and TDO low, with the register
+       side tied low as the reset leaves it. ``gulrx_full`` holds the whole
+       sequencer (84 cells) and only ``make testmode`` runs it.
+     - Every mission bench in CI runs ``gulrx`` with the gate. The
+       ``stability`` bench at typical gave the same AGC phase margin with
+       the gate as without it (69.42 deg). CI time is in the README.

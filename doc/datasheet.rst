@@ -1,0 +1,228 @@
+gulrx datasheet
+===============
+
+gulrx is the optical receiver front end of a 1.25 Gb/s fibre-link PHY on
+IHP SG13G2. You connect a photodiode to IN and the CDR input to OUTP and
+OUTN. A shunt-feedback transimpedance amplifier turns the photocurrent into
+a voltage, and an automatic gain control opens an NMOS shunt branch across
+its feedback resistor as the light grows, so the differential output swing
+stays near 100 mV from 40 uA to 2 mA p-p. An identical replica TIA gives the
+dark reference and cancels supply ripple, and a resistor-loaded
+post-amplifier removes the slow mean so that the eye is centred on 0 V. A
+test DAC, a clocked comparator and a test sequencer let a production tester
+check the AGC without light.
+
+Block diagram
+-------------
+
+::
+
+                 +--------- agc_branch: MS1 + Rfs, Cfs across Rfs ---------+
+     photodiode  |                                                          |
+     ---->|------+ IN ------------ tia_core (main) ----------------- TIA_OUT -+----+ postamp_pair  +--> OUTP
+     0.3 pF      |                                                               |  + postamp    |--> OUTN
+     + 100 fF    +-- test_dac: 3 x 100 uA units, n+ only on IN                   |  (mean        |   150 fF each
+                                                                                 |  subtracted)  |
+                   tia_core (replica) + its agc_branch, 0.4 pF on RIN --- REP_OUT +-------+-------+
+                                                                                 |       ^ LPT, LPR
+                   agc_detector: 30 ns filters, threshold, OTA and integrator     |       |
+                   on VDDH, VAGC floor and clamp ----------------------------------+-------+--> VAGC
+                   agc_comparator: StrongARM on TCLK, copy of MS1 ------------------> AGC_ACT
+                   test sequencer (kit cells): TEST_EN, TCLK, AGC_ACT -> TEST, code, TDO
+                   bias: every current mirrored from IREF (50 uA)
+
+The drawn core holds both TIAs, both shunt branches and the post-amplifier
+input pair as one Magic layout (43.9 um by 67.8 um). The other blocks are
+schematics, and the sequencer is synthesised from SystemVerilog onto
+sg13g2_stdcell.
+
+.. image:: core_layout.png
+   :width: 40%
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - IN
+     - analog in
+     - Photodiode anode. Photocurrent flows into the pin.
+   * - OUTP, OUTN
+     - analog out
+     - Differential output to the CDR, designed for 150 fF a side. OUTP - OUTN is positive with light.
+   * - IREF
+     - analog in
+     - 50 uA reference current, sourced into the pin from VDD
+   * - TCLK
+     - digital in
+     - 50 MHz clock of the comparator and the sequencer. The AGC itself needs no clock.
+   * - TEST_EN
+     - digital in
+     - Test mode enable, asynchronous to TCLK. Low for mission mode.
+   * - TDO
+     - digital out
+     - Serial AGC_ACT signature. Low in mission mode.
+   * - AGC_ACT
+     - digital out
+     - High while the AGC is deeper than its reference, updated on TCLK
+   * - VDD, VSS
+     - supply
+     - 1.14 to 1.32 V, shared with the SerDes logic
+   * - VDDH
+     - supply
+     - 3.0 to 3.6 V I/O supply, for the AGC control stage and the test DAC's gate drive
+
+Supplies and bias
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDD
+     - 1.14
+     - 1.2
+     - 1.32
+     - V
+   * - VDDH
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - IREF
+     -
+     - 50
+     -
+     - uA
+   * - Junction temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Power from VDD and VDDH at AGC idle
+     -
+     - 8.03
+     - 11 (limit)
+     - mW
+
+Every bias current is mirrored from IREF, so its accuracy scales every
+current in the receiver. The power is from the ``power`` bench at typical
+in the run named under Electrical characteristics.
+
+Electrical characteristics
+--------------------------
+
+The table holds every row of the sign-off at each locked corner: typical
+(tt, 1.2 V, 27 C, VDDH 3.3 V), slow_hot and slow_cold (ss transistors, wcs
+passives, 1.14 V, 85 C and -20 C, VDDH 3.0 V) and fast_cold (ff, bcs, 1.32 V,
+-20 C, VDDH 3.6 V). The source column says how the run simulated the
+receiver. "extracted core, schematic rest" means that the drawn core was
+simulated from its capacitance-only extraction and the other cells from
+their schematics, with estimated wire loads. The model, logic and flow rows
+are judged once, at typical. The supply rejection over mismatch gives the
+range over 30 fixed seeds at typical.
+
+.. include:: electrical.rst
+
+Typical curves
+--------------
+
+Every curve is at typical with the extracted core, from ``make plots``
+(``benches/run_plots.py``) and ``make sweeps`` in the runs named below.
+
+.. image:: zt_states_typical.png
+
+.. image:: noise_typical.png
+
+.. image:: eye_40u_typical.png
+
+.. image:: eye_1m2_typical.png
+
+.. image:: swing_vs_level_typical.png
+
+.. image:: psrr_typical.png
+
+AGC loop
+--------
+
+The photocurrent's mean lowers the TIA output by the mean current times the
+DC transimpedance. With R the feedback resistance, Rf in parallel with the
+branch, that transimpedance is Zt0(R) = (gm R - 1)/(gm + 1/Rout). The
+detector low-passes TIA_OUT and REP_OUT with 30 ns filters and compares
+their difference with a threshold of 30 mV, made by a mirrored current in
+an rppd so that it follows the resistor corner. The integrator drives VAGC,
+the gate of both shunt FETs, so the loop holds the mean drop at the
+threshold, and the output swing near twice the threshold times the
+post-amplifier gain. The AGC engages near 34 uA p-p.
+
+The integrator is a degenerated OTA with a Gm near 95 uS into 2.4 pF,
+running on VDDH with HV cascodes, because the shunt FET's gate needs more
+than VDD at 1.14 V. A plain RC of 100 ns was tried first and put the loop
+crossover at 0.2 to 0.6 MHz, too slow for settling within 400 ns. VAGC has a
+floor 0.15 V under the shunt FET's turn-on, so that weak light engages the
+loop within the 600 ns run, and a clamp above its deepest state.
+
+The table gives the loop's crossover and phase margin over the AGC states
+from onset to 600 uA DC, from the ``stability`` bench (double injection at
+the integrator output, and at each input device for the TIA loops).
+
+.. include:: loop.rst
+
+The model bench (``model``) reads the closed-loop time constant from the
+integrator's capacitance over the OTA's Gm times the slope of the drop
+against VAGC at 300 uA DC. In the sign-off run it is given per corner under
+``loop_tau_ns`` in the bench's log, and the model carries it with every
+other parameter taken at the same corner.
+
+Test mode
+---------
+
+A tester drives TCLK at 50 MHz and raises TEST_EN with no light on the
+photodiode. TEST_EN passes a two-flop synchroniser, so the sequence starts
+three or four TCLK edges later. The sequencer then steps the DAC codes 0 to 7,
+each for 32 TCLK cycles. During a code the DAC is on for one cycle and off
+for the next, a 25 MHz square wave of the code times 100 uA into IN, and the
+detector's threshold is raised to about 90 mV. AGC_ACT is sampled at the last
+cycle of each code. After code 7 the sequencer drives one start bit (high)
+and then the eight samples, code 0 first, on TDO. TDO changes on the
+falling edge of TCLK, so you sample it on the rising edge. After the eighth
+bit TDO is low and the DAC is off until TEST_EN falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - TCLK rising edges after TEST_EN rises
+     - Time at 50 MHz
+   * - sequence starts (code 0 driven)
+     - 3 to 4
+     - 60 to 80 ns
+   * - code n held
+     - 32 cycles each
+     - 640 ns each
+   * - start bit on TDO
+     - after 256 cycles of codes
+     - about 5.2 us
+   * - last signature bit on TDO
+     - 9 cycles after the start bit
+     - 5.34 to 5.36 us
+
+A good die reads 0b11111000 (codes 3 to 7 high, code 7 as the most
+significant bit). AGC_ACT is set to trip at the depth reached with 250 uA
+p-p, between codes 2 and 3. A unit source stuck on or off of any weight
+changes the signature: in the model, stuck on gives 0b11111111 for each
+weight, and stuck off gives 0b11110000 for weights 1 and 2 and 0b10001000
+for weight 4 (``sequencer`` bench).
+
+TEST_EN low resets the sequencer asynchronously and holds the DAC off, its
+code at 0, the threshold at its mission value and TDO low through gates
+that need no clock. With TCLK stopped the receiver works normally, and
+AGC_ACT keeps its last value.

@@ -686,6 +686,49 @@ but it needs a buffer on each filter node, whose load the post-amplifier's
 mean subtraction also sees. That change was not made, and the trip over
 mismatch stays listed.
 
+Real-number model
+-----------------
+
+The model (``model/gulrx_model.sv``) steps the TIA as two nodes every
+10 ps, with the input device's gm, the output resistance, Rf and three
+fitted capacitances, so Zt0(R) follows from the same law as the circuit.
+The shunt branch is Rfs in series with a FET whose law runs smoothly from
+weak to strong inversion, with its source on TIA_OUT. The detector filters,
+both thresholds, the OTA's Gm and its saturation, the integrator, the floor
+and clamp, the post-amplifier with its mean subtraction, the test DAC and
+the comparator's trip VAGC are carried as well. The model bench fits every
+parameter from DC, AC and a short power-up run of the receiver at the
+corner, fitting the input device and the shunt FET together to the DC drop
+and holding them to the small-signal transimpedance of the light states.
+
+Because the AGC pins the amplitude, the bench also compares VAGC, the
+settling time and the test-mode VAGC. A first slow_cold run, with the
+threshold's drift taken at fixed VAGC levels, missed the test-mode VAGC by
+28.6 mV. The drift caused by the floor and clamp leakage is now taken as a
+straight line near each mode's own working VAGC. Two parts are estimates,
+not fits: the DAC's edge time constant is fixed at 0.3 ns, and the power-up
+holds the TIA until the replica is half up and lets the floor follow the
+dark VAGC trajectory.
+
+Test sequencer
+--------------
+
+TEST_EN low resets all 25 registers asynchronously, and a separate output
+gate ANDs the test line, the three code bits and TDO with TEST_EN, so they
+fall with TEST_EN and need no clock. The code bits are driven on even
+cycles only, and the test line is high only while codes step, so the DAC is
+off once the frame is out. TEST_EN paths into the registers are bounded by
+a 10 ns maximum delay with no hold check, because TEST_EN is asynchronous
+and passes the synchroniser. In the stock flow (``flow/run.sh``, slow
+1.08 V, 125 C and fast 1.32 V, -40 C Liberty of the kit, 5 % derate, one
+parasitic extraction for both) the sequencer routes with no violation,
+4.9 ns of setup slack and 0.138 ns of hold slack, in about 2 minutes.
+
+The testbench misses two slips. A sample taken one cycle early passes,
+because AGC_ACT has long settled by then. Removing the output gate passes
+the RTL testbench, because the reset registers drop too; the reset test
+catches it with 22 unknown bits.
+
 Design failures and their fixes
 -------------------------------
 

@@ -116,8 +116,9 @@ was drawn.
 ## Getting started
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic,
-netgen, KLayout with its Python module, Python 3 with numpy, matplotlib and
-pytest, and the sign-off command `signoff`, which this
+netgen, KLayout with its Python module, Icarus Verilog, Yosys with its
+built-in slang front end, OpenROAD-flow-scripts under `$FLOW_HOME`,
+Python 3 with numpy, matplotlib and pytest, and the sign-off command `signoff`, which this
 project needs and does not contain. Only a run that ends with `SIGNOFF PASS`
 is signed off; `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
@@ -139,6 +140,11 @@ to show that the AGC needs no clock. `make check` is what CI runs.
 | `make core` | draws the core with `layout/core.tcl` in Magic into `build/core/core.gds` |
 | `make lvs` | matches the drawn core with its schematic and writes `build/extracted/core.spice` |
 | `make corners` | runs the benches once at the crossing corners, and the frontend and trip benches over 30 seeds at slow_cold, into `build/corners/table.md` (about two hours on 8 cores) |
+| `make model` | runs the model bench at typical: block simulations, the model in Icarus and the transistors at 600 uA p-p |
+| `make testmode` | runs the tester sequence on transistors with the gate-level sequencer at every locked corner, into `build/testmode/table.md` |
+| `make sweeps` | swing against level, dark-to-light steps and 2 mA p-p overload on transistors at typical, and the model's longer records, into `build/sweeps/table.md` |
+| `make plots` | the datasheet's curves at typical, into `doc/` |
+| `make sequencer` | synthesises the sequencer and its output gate to kit cells in `build/logic/` |
 
 ## Ports
 
@@ -156,25 +162,31 @@ to show that the AGC needs no clock. `make check` is what CI runs.
 
 ## Present state
 
-The analog blocks are on transistors. The core is drawn and simulated from
-its extraction, and the other cells are schematics. The test sequencer is
-not built yet, so the product top level `gulrx` ties TDO and the DAC code
-low with kit tie cells, and the analog `receiver` below it takes the DAC
-code pins, which the trip bench drives through kit inverters. The threshold
-select and the test DAC's enable come from TEST_EN directly. The model, the
-sequencer and its flow, and the planted logic and model faults are listed
-in `signoff/pending`, as is every specification row that they carry.
+Every block of the specification is built. The analog blocks are on
+transistors, the core is drawn and simulated from its extraction, and the
+other cells are schematics. The test sequencer is SystemVerilog, synthesised
+onto sg13g2_stdcell for the transistor runs and taken through the stock
+OpenROAD flow. The mission benches carry only the sequencer's output gate,
+through which TEST_EN low holds the test parts off, and `make testmode`
+runs the whole gate-level sequencer. The real-number model takes its
+parameters from block simulations at each corner. What is not met is listed
+in `signoff/pending`: the AGC_ACT trip and the swing span over mismatch, the
+cascode headroom in test mode at one crossing, and the AGC crossover band.
+The datasheet is `doc/datasheet.rst`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf schematics and symbols, one block each |
-| `spice/` | hand-written top level `gulrx` and the analog `receiver` |
+| `spice/` | hand-written top levels `gulrx` (mission benches) and `gulrx_full` (with the whole sequencer), and the analog `receiver` |
+| `rtl/` | test sequencer and its output gate, SystemVerilog |
+| `model/` | real-number model of the front end and its Icarus testbench |
+| `flow/` | synthesis to kit cells, SPICE writer and the OpenROAD flow script |
 | `layout/` | Magic Tcl script that draws the core |
 | `benches/` | ngspice testbenches, their post scripts and runners |
 | `python/gulrx_measure/` | eye, swing, peaking and settling measurements |
-| `tests/` | unit tests, committed stimuli (`tests/cases/`), planted faults |
+| `tests/` | unit tests, sequencer testbench and reset test (`tests/logic/`), committed stimuli (`tests/cases/`), planted faults |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `doc/` | design notes, design review table, plots |
 

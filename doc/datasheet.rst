@@ -226,3 +226,78 @@ TEST_EN low resets the sequencer asynchronously and holds the DAC off, its
 code at 0, the threshold at its mission value and TDO low through gates
 that need no clock. With TCLK stopped the receiver works normally, and
 AGC_ACT keeps its last value.
+
+Long sweeps
+-----------
+
+``make sweeps`` runs the receiver on transistors at typical with the
+extracted core, one 600 ns run from power-up a level, a dark-to-light step
+after 1 us of dark at three levels, and 2 mA p-p of overload with the peak
+stress of every gate. It then runs the model, with the model bench's
+parameters at typical, on a finer grid of levels and over a 12 us record
+that is too long for the transistors. The figures below are from
+``make sweeps``: the transistor runs on the design of commit 058dee2 (its
+analog cells and the mission top level with the sequencer's output gate,
+unchanged since), and the model records on commit e9219df.
+
+.. include:: sweeps.rst
+
+.. image:: step_typical.png
+
+.. image:: model_long_typical.png
+
+The swing is regulated near 95 to 112 mV from 100 uA to 2 mA p-p and falls
+below AGC onset (about 34 uA p-p) in proportion to the light. Under 2 mA p-p
+the input peaks at 1.06 V. The highest stress on a thin-oxide device is
+1.30 V (gate to source of the inverter after the comparator's StrongARM
+latch, whose input overshoots the 1.2 V supply by 0.1 V as the latch is
+reset) and on a thick-oxide device 3.31 V (a test
+DAC switch at VDDH 3.3 V). After a dark-to-light step, VAGC settles within
+10 mV in 244 ns at 40 uA p-p, 201 ns at 1.2 mA p-p and 185 ns at 2 mA p-p.
+In the model's long record, VAGC settles 198 ns after 1.2 mA p-p arrives,
+returns to its floor 435 ns after the light goes, and settles 421 ns after
+40 uA p-p arrives.
+
+Application notes
+-----------------
+
+VDDH
+   The AGC control stage runs from the 3.3 V I/O supply, because at 1.14 V
+   the shunt FET's gate needs more than VDD. Either supply may come up first with light on the photodiode: with either one
+   300 ns late, IN stays under 1 V (``powerup`` bench, every corner).
+
+IREF
+   Source 50 uA into IREF from VDD. Every bias current is mirrored from it,
+   so an error in IREF scales the TIA and post-amplifier currents and the
+   detector threshold with it.
+
+Photodiode
+   Connect the anode to IN and the cathode to a quiet bias (the benches use
+   VDD).
+   The design assumes 0.3 pF of diode and 100 fF of pad. The replica carries
+   0.4 pF on its input to match them, so a diode of a very different
+   capacitance costs supply rejection and peaking. A limiter from IN into
+   the input device's drain holds IN under about 1.1 V at 2 mA p-p, with no
+   supply or bias needed.
+
+Outputs
+   OUTP and OUTN are designed for the CDR input, 150 fF a side. The mean of
+   the data is removed, so the eye is centred on 0 V and you can slice at
+   0 V.
+
+Known limits
+------------
+
+These are listed in ``signoff/pending`` and are not met.
+
+- The AGC_ACT trip over mismatch. The trip holds at every locked corner,
+  but over seeds at slow_cold 9 of 23 read code 2 or code 3 wrongly, and at the crossing of fs transistors at -20 C and 1.32 V
+  AGC_ACT stays low at code 3. A good die can therefore fail the test-mode
+  signature.
+- The swing span over mismatch. Over 30 seeds at slow_cold one seed has a
+  span of 4.22 dB against 3 dB.
+- Cascode headroom in test mode at the crossing of ff transistors with wcs
+  resistors at 85 C and 1.14 V: 33 mV over Vdsat against 50 mV, in the on
+  half of code 3.
+- The AGC loop crossover is 0.93 to 1.53 MHz at the slow corners, under the
+  1.5 to 3 MHz band aimed for. Phase margin and settling are met.

@@ -250,8 +250,8 @@ The swing is regulated near 95 to 112 mV from 100 uA to 2 mA p-p and falls
 below AGC onset (about 34 uA p-p) in proportion to the light. Under 2 mA p-p
 the input peaks at 1.06 V. The highest stress on a thin-oxide device is
 1.30 V (gate to source of the inverter after the comparator's StrongARM
-latch, whose input overshoots the 1.2 V supply by 0.1 V as the latch is
-reset) and on a thick-oxide device 3.31 V (a test
+latch, whose input rises 0.1 V above the 1.2 V supply at some instant of
+the run; the cause was not traced) and on a thick-oxide device 3.31 V (a test
 DAC switch at VDDH 3.3 V). After a dark-to-light step, VAGC settles within
 10 mV in 244 ns at 40 uA p-p, 201 ns at 1.2 mA p-p and 185 ns at 2 mA p-p.
 In the model's long record, VAGC settles 198 ns after 1.2 mA p-p arrives,

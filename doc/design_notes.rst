@@ -673,18 +673,49 @@ and the test-mode window must then be set again at every corner. The mean
 drop in test mode is the other half, and the next note shows that the
 detector cannot simply be made larger.
 
-The slope of -3.2 mV of VAGC per mV of drop is that of a FET in triode at a
-fixed current. With the drop of about 90 mV across the shunt FET and about
-0.3 V of overdrive, the gate must move by the ratio of the two for each
-millivolt that the drop moves, while the shunt current itself changes by
-only the drop offset over Rf, under 2 uA of the 250 uA window. The
-comparator reads VAGC against a copy held at a fixed drain-source voltage,
-so it turns a 4 mV detector offset into 12 mV of apparent depth. A test
-copy whose drain and source follow the low-passed REP_OUT and TIA_OUT
-would read the shunt current instead and leave the detector offset out,
-but it needs a buffer on each filter node, whose load the post-amplifier's
-mean subtraction also sees. That change was not made, and the trip over
-mismatch stays listed.
+A current-sensing test copy was then tried in scratch runs at slow_cold
+(30 seeds, the kit's mismatch models, the receiver's own netlists, the DAC
+toggling). The copy is a quarter of the shunt branch, FET, Rfs and a 4 Rf
+copy of the feedback resistor, gated by VAGC, with its source held at the
+low-passed TIA_OUT by an OTA buffer and its drain at the low-passed
+REP_OUT. Its current is compared with a 12.5 uA mirror of IREF, so the
+detector offset drops out: its correlation with the trip fell to zero,
+where it accounts for 25 uA of the present scheme's trip. Expressed as the
+input current at which AGC_ACT trips, against the window of 213 to 281 uA
+p-p left after the DAC allowance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scheme, slow_cold, 30 seeds, DAC toggling
+     - Mean (uA p-p)
+     - Sigma (uA p-p)
+     - Seeds in the window
+   * - present comparator, static trip
+     - 227
+     - 54
+     - 10
+   * - current-sensing copy, reference re-centred, static trip
+     - 247
+     - 26
+     - 24
+   * - the same with the StrongARM's 3.9 mV offset added
+     -
+     - 39
+     - about 19, estimated
+
+It was not built. At slow_cold the shunt FET conducts only in the on half
+of the toggle and only just above threshold (about 25 mV of overdrive, 8 mV
+with DC light), so a copy held at the mean filter levels sits below
+threshold and reads 9 to 22 % of the shunt FET's mean current, and most of
+what it reads is the Rf copy's share. The rest of its spread comes from the
+offset between IN and RIN (3.3 mV, one sigma), which the drain on the
+low-passed REP_OUT does not see. With one reference, the nominal trip moves
+from 239 to 289 uA p-p over the locked corners, outside the window at
+slow_cold. The buffer adds about 35 uA in test mode and an estimated
+1500 um2, and loads LPT with 40 to 100 fF that LPR would need matched. The
+trip over mismatch stays listed. The scratch decks are not kept in the
+project.
 
 Real-number model
 -----------------

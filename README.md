@@ -100,14 +100,16 @@ notes give each margin, what was tried to raise it, and the crossing and
 seeded runs.
 
 The full table, with every corner, is `build/signoff/gulrx/spec/table.md`
-after a run. The eye plot is from `make tia` on the design of commit a5a161c (extracted
-core, typical: eye 81.0 % about 0 V, swing span 0.11 dB, settling 264 ns),
-before the VAGC floor was raised, and has not been made again since.
-The transimpedance plot is from the `peaking` bench of the first cut, with
-the schematic core at typical, and has not been made again since the core
-was drawn.
+after a run, and the datasheet (`doc/datasheet.rst`) gives every corner. The
+eyes are from `make tia` on commit 4542c0d (extracted core, typical: eye
+82.2 % at 40 uA and 81.1 % at 1.2 mA p-p about 0 V, swing span 1.19 dB,
+settling 265 ns). The transimpedance, noise and supply rejection curves are
+from `benches/run_plots.py` on the design of commit 5e60e01, at typical
+with the extracted core.
 
-![Eye at typical, 40 uA p-p](doc/eye_typical.png)
+![Eye at typical, 40 uA p-p](doc/eye_40u_typical.png)
+
+![Eye at typical, 1.2 mA p-p](doc/eye_1m2_typical.png)
 
 ![Transimpedance at each AGC state, typical](doc/zt_states_typical.png)
 

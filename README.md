@@ -101,7 +101,7 @@ seeded runs.
 
 The full table, with every corner, is `build/signoff/gulrx/spec/table.md`
 after a run, and the datasheet (`doc/datasheet.rst`) gives every corner. The
-eyes are from `make tia` on commit 4542c0d (extracted core, typical: eye
+eyes are from `make tia` on commit bd97379 (extracted core, typical: eye
 82.2 % at 40 uA and 81.1 % at 1.2 mA p-p about 0 V, swing span 1.19 dB,
 settling 265 ns). The transimpedance, noise and supply rejection curves are
 from `benches/run_plots.py` on the design of commit 5e60e01, at typical

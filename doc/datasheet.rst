@@ -222,6 +222,37 @@ changes the signature: in the model, stuck on gives 0b11111111 for each
 weight, and stuck off gives 0b11110000 for weights 1 and 2 and 0b10001000
 for weight 4 (``sequencer`` bench).
 
+``make testmode`` runs the whole tester sequence on transistors, with the
+gate-level sequencer (84 kit cells) and the extracted core, in the dark from
+a supply ramp, with TEST_EN rising 3 ns before a TCLK edge at 607 ns. The
+signature is decoded from TDO on the rising TCLK edges. On commit 0da5df5
+every locked corner read the good signature, with the start bit 259 TCLK
+edges after TEST_EN rose. Each corner took about 70 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Signature
+     - AGC_ACT, codes 0 to 7
+     - VAGC at the end of codes 2 and 3 (V)
+   * - typical
+     - 0b11111000
+     - 00011111
+     - 0.944, 0.978
+   * - slow_hot
+     - 0b11111000
+     - 00011111
+     - 0.968, 1.005
+   * - slow_cold
+     - 0b11111000
+     - 00011111
+     - 1.077, 1.109
+   * - fast_cold
+     - 0b11111000
+     - 00011111
+     - 0.917, 0.947
+
 TEST_EN low resets the sequencer asynchronously and holds the DAC off, its
 code at 0, the threshold at its mission value and TDO low through gates
 that need no clock. With TCLK stopped the receiver works normally, and

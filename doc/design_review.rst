@@ -302,4 +302,7 @@ core was simulated from its extracted layout.
        sequencer (84 cells) and only ``make testmode`` runs it.
      - Every mission bench in CI runs ``gulrx`` with the gate. The
        ``stability`` bench at typical gave the same AGC phase margin with
-       the gate as without it (69.42 deg). CI time is in the README.
+       the gate as without it (69.42 deg), and ``make tia`` the same eye and
+       swing span as the 40 ps frontend run without it. ``make testmode``
+       with the whole sequencer read 0b11111000 at every locked corner,
+       about 70 CPU minutes a corner. CI time is in the README.

@@ -28,13 +28,35 @@ def source_label(config):
     return f"extracted {', '.join(drawn)}, schematic rest" if drawn else None
 
 
+# Rows whose bench judges logic or the model rather than the receiver's transistors
+OWN_SOURCES = {
+    "logic_bench": "RTL and kit-cell netlist in Icarus, around the model",
+    "logic_reset": "RTL and kit-cell netlist in Icarus",
+    "flow_violations": "OpenROAD flow, routed sequencer",
+    "flow_setup": "OpenROAD flow, routed sequencer",
+    "flow_hold": "OpenROAD flow, routed sequencer",
+    "model_agreement": "model against extracted core, schematic rest",
+    "model_vagc": "model against extracted core, schematic rest",
+    "model_settling": "model against extracted core, schematic rest",
+    "model_vagc_test": "model against extracted core, schematic rest",
+}
+
+
+def source_of(record, label):
+    """Name the source of one figure of the run."""
+    if record["row"] in OWN_SOURCES:
+        return OWN_SOURCES[record["row"]]
+    if label and record["netlist"] in ("schematic", "configured"):
+        return label
+    return record["netlist"]
+
+
 def main(run_folder, config="gulrx.toml"):
     label = source_label(config)
     values = {}
     with open(pathlib.Path(run_folder) / "values.csv") as handle:
         for record in csv.DictReader(handle):
-            if label and record["netlist"] in ("schematic", "configured"):
-                record["netlist"] = label
+            record["netlist"] = source_of(record, label)
             values.setdefault(record["row"], []).append(record)
 
     print("| Row | Limit | Worst | Corner | Source |")

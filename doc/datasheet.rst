@@ -128,15 +128,22 @@ receiver. "extracted core, schematic rest" means that the drawn core was
 simulated from its capacitance-only extraction and the other cells from
 their schematics, with estimated wire loads. The model, logic and flow rows
 are judged once, at typical. The supply rejection over mismatch gives the
-range over 30 fixed seeds at typical.
+range over 30 fixed seeds at typical. The figures are from the
+``signoff run`` that ``.ci/run`` made in a fresh clone of commit 5ce51b6,
+which ended SIGNOFF PASS.
 
 .. include:: electrical.rst
 
 Typical curves
 --------------
 
-Every curve is at typical with the extracted core, from ``make plots``
-(``benches/run_plots.py``) and ``make sweeps`` in the runs named below.
+Every curve is at typical with the extracted core. The transimpedance,
+noise and supply rejection curves are from ``benches/run_plots.py`` on the
+design of commit 5e60e01, the eyes from ``make tia`` on commit bd97379 and
+the swing against level from ``make sweeps``, named under Long sweeps. At
+typical the rms noise over 10 to 700 MHz is 5.57 pA/rtHz, the supply
+rejection at 100 MHz is 43.9 dB at AGC idle and 27.0 dB at full, and the
+worst peaking over the AGC states is 1.40 dB at 20 uA DC.
 
 .. image:: zt_states_typical.png
 
@@ -176,11 +183,14 @@ the integrator output, and at each input device for the TIA loops).
 
 .. include:: loop.rst
 
-The model bench (``model``) reads the closed-loop time constant from the
+
+The model bench (``model``) reads the closed-loop time constant as the
 integrator's capacitance over the OTA's Gm times the slope of the drop
-against VAGC at 300 uA DC. In the sign-off run it is given per corner under
-``loop_tau_ns`` in the bench's log, and the model carries it with every
-other parameter taken at the same corner.
+against VAGC, at 300 uA DC. In the CI run named below it is 81 ns at
+typical, 120 ns at slow_hot, 97 ns at slow_cold and 59 ns at fast_cold, and
+the model carries it with every other parameter taken at the same corner.
+The crossover and phase margin below are from the ``signoff run`` that
+``.ci/run`` made in a fresh clone of commit 5ce51b6.
 
 Test mode
 ---------
@@ -330,5 +340,6 @@ These are listed in ``signoff/pending`` and are not met.
 - Cascode headroom in test mode at the crossing of ff transistors with wcs
   resistors at 85 C and 1.14 V: 33 mV over Vdsat against 50 mV, in the on
   half of code 3.
-- The AGC loop crossover is 0.93 to 1.53 MHz at the slow corners, under the
-  1.5 to 3 MHz band aimed for. Phase margin and settling are met.
+- The AGC loop crossover falls under the 1.5 to 3 MHz band aimed for in
+  part of the states at the slow corners, to 0.94 MHz at slow_hot. Phase
+  margin and settling are met.

@@ -29,13 +29,16 @@ AGC without light.
 ## Results
 
 Every figure below is from the `signoff run signoff/gulrx.toml` that
-`.ci/run` made in a fresh clone of commit c13543d (the design of 0381156), written out by
-`python3 benches/results_table.py` from that run's `spec/values.csv`. The
-drawn core (both TIAs, both shunt branches and the post-amplifier input pair)
-is simulated from its extracted layout, with capacitance only, and the other
-cells as schematics. The worst value over the corners typical, slow_hot,
-slow_cold and fast_cold is given, with its corner. No figure is from a
-model.
+`.ci/run` made in a fresh clone of commit 5ce51b6 with an empty HOME,
+written out by `python3 benches/results_table.py` from that run's
+`spec/values.csv`. That run ended SIGNOFF PASS for both configurations and
+took 24.0 minutes on 8 cores (142.5 CPU minutes), over the 20 minutes that
+were aimed for before the model, sequencer and flow benches were added and
+within the 30 minutes that the specification aims at. The drawn core (both
+TIAs, both shunt branches and the post-amplifier input pair) is simulated
+from its extracted layout, with capacitance only, and the other cells as
+schematics. The worst value over the corners typical, slow_hot, slow_cold
+and fast_cold is given, with its corner. The datasheet gives every corner.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -45,59 +48,70 @@ model.
 | peaking | at most 2 dB | 1.66 dB | fast_cold | extracted core, schematic rest |
 | noise | at most 8 pA/rtHz | 6.059 pA/rtHz | slow_hot | extracted core, schematic rest |
 | noise_stretch (stretch) | at most 6 pA/rtHz | 6.059 pA/rtHz | slow_hot | extracted core, schematic rest |
-| swing_span | at most 3 dB | 2.037 dB | fast_cold | extracted core, schematic rest |
+| swing_span | at most 3 dB | 1.9 dB | fast_cold | extracted core, schematic rest |
 | psrr | at least 20 dB | 20.97 dB | slow_cold | extracted core, schematic rest |
-| psrr_mismatch | at least 20 dB | 25.74 dB | typical sample 26 | extracted core, schematic rest |
+| psrr_mismatch | at least 20 dB | 26.1 dB | typical sample 12 | extracted core, schematic rest |
 | power | at most 11 mW | 8.029 mW | typical | extracted core, schematic rest |
-| function_typical | at least 70 % | 81.65 % | typical | extracted core, schematic rest |
-| function_corners | at least 50 % | 78.81 % | fast_cold | extracted core, schematic rest |
+| function_typical | at least 70 % | 81.13 % | typical | extracted core, schematic rest |
+| function_corners | at least 50 % | 78.13 % | fast_cold | extracted core, schematic rest |
 | tia_stability | at least 45 deg | 54.27 deg | fast_cold | extracted core, schematic rest |
 | agc_stability | at least 45 deg | 69.42 deg | typical | extracted core, schematic rest |
-| model_agreement | at most 1 dB | not measured | | |
-| logic_bench | at most 0  | not measured | | |
-| logic_reset | at most 0  | not measured | | |
-| flow_violations | at most 0  | not measured | | |
-| flow_setup | at least 0 ns | not measured | | |
-| flow_hold | at least 0 ns | not measured | | |
+| model_agreement | at most 1 dB | 0.1708 dB | slow_cold | model against extracted core, schematic rest |
+| logic_bench | at most 0  | 0  | typical | RTL and kit-cell netlist in Icarus, around the model |
+| logic_reset | at most 0  | 0  | typical | RTL and kit-cell netlist in Icarus |
+| flow_violations | at most 0  | 0  | typical | OpenROAD flow, routed sequencer |
+| flow_setup | at least 0 ns | 4.9 ns | typical | OpenROAD flow, routed sequencer |
+| flow_hold | at least 0 ns | 0.138 ns | typical | OpenROAD flow, routed sequencer |
 | peaking_regulation | at most 0  | 0  | typical | extracted core, schematic rest |
 | psrr_regulation | at most 0  | 0  | typical | extracted core, schematic rest |
 | stability_regulation | at most 0  | 0  | typical | extracted core, schematic rest |
-| input_peak_40u | at most 1.6 V | 0.7061 V | slow_cold | extracted core, schematic rest |
-| input_peak_1m2 | at most 1.6 V | 0.9725 V | slow_cold | extracted core, schematic rest |
+| input_peak_40u | at most 1.6 V | 0.7062 V | slow_cold | extracted core, schematic rest |
+| input_peak_1m2 | at most 1.6 V | 0.9726 V | slow_cold | extracted core, schematic rest |
 | shunt_gate_peak | at most 1.6 V | 1.39 V | slow_cold | extracted core, schematic rest |
-| agc_settling | at most 400 ns | 369.1 ns | slow_hot | extracted core, schematic rest |
+| agc_settling | at most 400 ns | 369.8 ns | slow_hot | extracted core, schematic rest |
 | rppd_noise_check | at least 0.9 and at most 1.1  | 1 to 1  | typical, slow_hot | extracted core, schematic rest |
 | cascode_headroom | at least 50 mV | 64.67 mV | slow_cold | extracted core, schematic rest |
 | bleed_headroom | at least 150 mV | 339.3 mV | slow_cold | extracted core, schematic rest |
 | tail_headroom | at least 100 mV | 127.1 mV | slow_cold | extracted core, schematic rest |
 | clamp_headroom | at least 150 mV | 172.7 mV | fast_cold | extracted core, schematic rest |
-| input_peak_vddh_late | at most 1.6 V | 0.9727 V | slow_cold | extracted core, schematic rest |
+| input_peak_vddh_late | at most 1.6 V | 0.9728 V | slow_cold | extracted core, schematic rest |
 | input_peak_vdd_late | at most 1.6 V | 0.9748 V | slow_cold | extracted core, schematic rest |
 | trip_measures | at most 0  | 0  | typical | extracted core, schematic rest |
 | trip_low_at_code2 | at most 0  | 0  | typical | extracted core, schematic rest |
 | trip_high_at_code3 | at least 1  | 1  | typical | extracted core, schematic rest |
 | cascode_headroom_toggled | at least 50 mV | 65.95 mV | slow_cold | extracted core, schematic rest |
+| model_vagc | at most 20 mV | 5.762 mV | fast_cold | model against extracted core, schematic rest |
+| model_settling | at most 20 % | 5.69 % | fast_cold | model against extracted core, schematic rest |
+| model_vagc_test | at most 20 mV | 4.984 mV | slow_hot | model against extracted core, schematic rest |
 
-The rows after `agc_stability` are the project's own: regulation of every
-AGC state, the input and gate limits, the settling target, the known answer
-for the noise row, the architecture's DC table and the AGC_ACT trip with the
-test DAC toggling. The rows marked not measured belong to parts that are not
-built yet and stand in `signoff/pending`.
+The rows after `flow_hold` are the project's own: regulation of every AGC
+state, the input and gate limits, the settling target, the known answer for
+the noise row, the architecture's DC table, the AGC_ACT trip with the test
+DAC toggling, and the model's agreement with the transistors on VAGC,
+settling and test-mode VAGC.
 
 The core also has a configuration of its own, `signoff/core.toml`, which
 runs the kit's DRC deck, LVS with Magic and netgen, the extraction, and one
 row on the core alone: its bandwidth in a bench that drives it as the
-photodiode does and loads it as the post-amplifier does (at least 700 MHz; 841 MHz at slow_hot, 978 MHz at typical, from `signoff run signoff/core.toml` on commit a5a161c).
+photodiode does and loads it as the post-amplifier does (at least 700 MHz;
+841 MHz at slow_hot and 978 MHz at typical in the same CI run, which ended
+SIGNOFF PASS core).
 
 After extraction the thinnest margins are the peaking at fast_cold (0.34 dB
 under its row), the supply rejection at slow_cold (0.97 dB over), the swing
-span at fast_cold (0.96 dB under) and the AGC settling at slow_hot (31 ns).
+span at fast_cold (1.10 dB under) and the AGC settling at slow_hot (30 ns).
 The transimpedance keeps 0.76 dB at the crossing of ss transistors with bcs
-resistors at 85 C (`make corners`). Over 30 seeds at slow_cold the swing
-span misses its row in one seed (4.22 dB), and AGC_ACT reads the wrong code
-in about a third of the seeds; both stand in `signoff/pending`. The design
-notes give each margin, what was tried to raise it, and the crossing and
-seeded runs.
+resistors at 85 C (`make corners`). The swing span and eye figures come
+from a frontend bench with a 40 ps step limit; at typical a 20 ps limit gave
+a 0.1 dB smaller span and a 0.5 point higher eye (design notes, "CI over
+its 20 minutes"). The supply rejection over mismatch moved from 25.74 to
+26.10 dB at its worst sample when the sequencer's output gate joined the
+top level. The gate's kit cells draw mismatch of their own, which most
+likely shifts every seed's draws for the receiver's devices; this was not
+checked further. Over 30 seeds at slow_cold the swing span
+misses its row in one seed (4.22 dB), and AGC_ACT reads the wrong code in
+9 of 23 seeds; both stand in `signoff/pending`. The design notes give each
+margin, what was tried to raise it, and the crossing and seeded runs.
 
 The full table, with every corner, is `build/signoff/gulrx/spec/table.md`
 after a run, and the datasheet (`doc/datasheet.rst`) gives every corner. The

@@ -605,7 +605,10 @@ offset between the TIA and its replica, so that sum must shrink without
 changing how the OTA averages the signal.
 
 The trip bench over seeds at slow_cold was stopped after 23 of its 30
-seeds, to free the machine, and the DAC error seeds did not run. In those
+seeds, to free the machine, and the DAC error seeds did not run. All of
+these runs used the frontend bench's earlier 20 ps step limit and the top
+level before the sequencer's output gate was added; ``make corners`` was not
+run again after either change. In those
 23 seeds AGC_ACT is high at code 2 in seeds 5 and 8 and low at code 3 in
 seeds 4, 6, 7, 11, 17, 18 and 19. The first run of the trip seeds, on
 c3cf752 with the same test-mode floor, read 8 of 30 seeds wrong. The next

@@ -179,18 +179,16 @@ loop within the 600 ns run, and a clamp above its deepest state.
 
 The table gives the loop's crossover and phase margin over the AGC states
 from onset to 600 uA DC, from the ``stability`` bench (double injection at
-the integrator output, and at each input device for the TIA loops).
+the integrator output, and at each input device for the TIA loops), in the
+``signoff run`` that ``.ci/run`` made in a fresh clone of commit 5ce51b6.
 
 .. include:: loop.rst
 
-
 The model bench (``model``) reads the closed-loop time constant as the
 integrator's capacitance over the OTA's Gm times the slope of the drop
-against VAGC, at 300 uA DC. In the CI run named below it is 81 ns at
-typical, 120 ns at slow_hot, 97 ns at slow_cold and 59 ns at fast_cold, and
-the model carries it with every other parameter taken at the same corner.
-The crossover and phase margin below are from the ``signoff run`` that
-``.ci/run`` made in a fresh clone of commit 5ce51b6.
+against VAGC, at 300 uA DC. In the same run it is 81 ns at typical, 120 ns
+at slow_hot, 97 ns at slow_cold and 59 ns at fast_cold, and the model
+carries it with every other parameter taken at the same corner.
 
 Test mode
 ---------

@@ -277,7 +277,10 @@ parameters at typical, on a finer grid of levels and over a 12 us record
 that is too long for the transistors. The figures below are from
 ``make sweeps``: the transistor runs on the design of commit 058dee2 (its
 analog cells and the mission top level with the sequencer's output gate,
-unchanged since), and the model records on commit e9219df.
+unchanged since), and the model records on commit e9219df. In a fresh
+clone of commit 5ce51b6, ``make sweeps JOBS=3`` (29.5 minutes, 78 CPU
+minutes) gave the same table and model records, and ``make model``
+(3.3 minutes) the same model figures at typical.
 
 .. include:: sweeps.rst
 

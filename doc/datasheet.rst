@@ -235,7 +235,9 @@ gate-level sequencer (84 kit cells) and the extracted core, in the dark from
 a supply ramp, with TEST_EN rising 3 ns before a TCLK edge at 607 ns. The
 signature is decoded from TDO on the rising TCLK edges. On commit 0da5df5
 every locked corner read the good signature, with the start bit 259 TCLK
-edges after TEST_EN rose. Each corner took about 70 CPU minutes.
+edges after TEST_EN rose. Each corner took about 70 CPU minutes. In a
+fresh clone of commit 5ce51b6, ``make testmode JOBS=4`` (73.8 minutes) gave
+the same signatures and VAGC values at every corner.
 
 .. list-table::
    :header-rows: 1

@@ -6,6 +6,8 @@ import re
 import subprocess
 from time import sleep
 
+from ngspice_run import write_spiceinit
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FAILURE = re.compile(r"^\s*Error|simulation\(s\) aborted|Timestep too small|doAnalyses: .*failed|no such vector", re.M | re.I)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
@@ -54,13 +56,6 @@ def compose(template, folder, replacements):
     path = pathlib.Path(folder) / template
     path.write_text("\n".join(deck) + "\n")
     return path
-
-
-def write_spiceinit(folder):
-    """Write the ngspice start-up file with the kit's compiled device models."""
-    osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    (pathlib.Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
-        f"osdi {osdi / name}.osdi\n" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")))
 
 
 def start(deck):

@@ -4,12 +4,12 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+from ngspice_run import run_deck
 from stability_post import figures
 
 # Gate net and drain net suffix of the main and replica input devices
@@ -149,18 +149,9 @@ def main():
             if line.strip() == ".control":
                 deck += settings
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
-    osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
-        f"osdi {osdi / name}.osdi\n" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")))
 
     # Run it and judge the log
-    print("stability: running ngspice", file=sys.stderr)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text()
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", text, re.M | re.I):
-        print(text[-3000:], file=sys.stderr)
-        raise SystemExit("stability: ngspice failed")
+    run_deck(folder, "stability")
     figures(folder)
 
 

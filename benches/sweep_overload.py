@@ -4,12 +4,12 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+from ngspice_run import run_deck
 from stability import expand, nodes_and_model, subcircuits, top_level
 from sweep_post import figures
 
@@ -80,18 +80,9 @@ def main():
         else:
             deck.append(line)
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
-    osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
-        f"osdi {osdi / name}.osdi\n" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")))
 
     # Run it and judge the log
-    print("sweep_overload: running ngspice", file=sys.stderr)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text()
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", text, re.M | re.I):
-        print(text[-3000:], file=sys.stderr)
-        raise SystemExit("sweep_overload: ngspice failed")
+    text = run_deck(folder, "sweep_overload")
     for line in text.splitlines():
         if re.match(r"(in_peak_v|in_low_v|vagc_peak_v)\s*=", line):
             print(line.split(" at=")[0].split(" from=")[0])

@@ -168,7 +168,9 @@ their difference with a threshold of 30 mV, made by a mirrored current in
 an rppd so that it follows the resistor corner. The integrator drives VAGC,
 the gate of both shunt FETs, so the loop holds the mean drop at the
 threshold, and the output swing near twice the threshold times the
-post-amplifier gain. The AGC engages near 34 uA p-p.
+post-amplifier gain. In ``make sweeps`` (named under Long sweeps) VAGC is
+at its floor at 10 uA p-p, has just left it at 20 uA p-p, and the swing at
+40 uA p-p is within 0.7 dB of its level at 600 uA p-p.
 
 The integrator is a degenerated OTA with a Gm near 95 uS into 2.4 pF,
 running on VDDH with HV cascodes, because the shunt FET's gate needs more

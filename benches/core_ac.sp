@@ -19,7 +19,7 @@ cpad in 0 100f
 iph pdk in dc 0 ac 1
 
 * post-amplifier load and the CDR input
-xpost lpt lpr vbt outp outn tail vdd 0 postamp
+xpost lpt lpr vbt iref outp outn tail vdd 0 postamp
 cload1 outp 0 150f
 cload2 outn 0 150f
 

@@ -5,8 +5,9 @@ stability: TIA loop gain by double injection and AGC loop margin at every AGC st
 .include bench_supplies.inc
 .include states.inc
 
-* AC probe current into the integrator node
+* AC probe currents into the integrator nodes of the AGC and of the output offset loop
 iprobe 0 xdut.xrx.vagc dc 0 ac 0
+iprobe_offset 0 xdut.xrx.xpost.vcor dc 0 ac 0
 
 .control
 set num_threads=1
@@ -75,6 +76,14 @@ foreach level 0 40e-6 60e-6 100e-6 150e-6 200e-6 250e-6 300e-6 400e-6 500e-6 600
   let zimag = imag(v(xdut.xrx.vagc))
   wrdata agc_$state zreal zimag
   alter iprobe acmag = 0
+
+  * driving-point impedance of the offset integrator node
+  alter iprobe_offset acmag = 1
+  ac dec 40 10e3 1e9
+  let zreal = real(v(xdut.xrx.xpost.vcor))
+  let zimag = imag(v(xdut.xrx.xpost.vcor))
+  wrdata offset_$state zreal zimag
+  alter iprobe_offset acmag = 0
   let next = $state + 1
   set state = "$&next"
   destroy all

@@ -75,7 +75,7 @@ def figures(folder):
     """Print the state table, both loops' margins at every state and the worst of each."""
     folder = pathlib.Path(folder)
     rows = report(folder)
-    tia_worst, estimate_worst, agc_worst = None, None, None
+    tia_worst, estimate_worst, agc_worst, offset_worst, offset_fastest = None, None, None, None, None
     for index, row in enumerate(rows):
         for side in ("main", "replica"):
             margin, crossover, dc_gain = tian_margin(folder, side, index)
@@ -95,9 +95,18 @@ def figures(folder):
             print(f"state {index}: AGC crossover {crossover / 1e6:.2f} MHz  margin {margin:.1f} deg  "
                   f"node {capacitance * 1e12:.2f} pF")
             agc_worst = margin if agc_worst is None else min(agc_worst, margin)
+        margin, crossover, capacitance = agc_margin(folder / f"offset_{index}")
+        print(f"offset_pm_deg_{index} = {margin:.2f}")
+        print(f"offset_crossover_mhz_{index} = {crossover / 1e6:.3f}")
+        print(f"state {index}: offset loop crossover {crossover / 1e6:.2f} MHz  margin {margin:.1f} deg  "
+              f"node {capacitance * 1e12:.2f} pF")
+        offset_worst = margin if offset_worst is None else min(offset_worst, margin)
+        offset_fastest = crossover if offset_fastest is None else max(offset_fastest, crossover)
     print(f"tia_pm_deg = {tia_worst:.2f}")
     print(f"tia_pm_estimate_deg = {estimate_worst:.2f}")
     print(f"agc_pm_deg = {agc_worst:.2f}")
+    print(f"offset_pm_deg = {offset_worst:.2f}")
+    print(f"offset_crossover_mhz = {offset_fastest / 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ xbias IREF VDD VSS VBP VCAS VBT VLEV IBH IBC IBD bias
 xcore VBP VCAS VAGC IN TIA_OUT RIN REP_OUT OUTP OUTN TAIL VDD VSS core
 
 * post-amplifier loads, tail and mean subtraction
-xpost LPT LPR VBT OUTP OUTN TAIL VDD VSS postamp
+xpost LPT LPR VBT IREF OUTP OUTN TAIL VDD VSS postamp
 
 * AGC loop and its monitor
 xdet TIA_OUT REP_OUT TEST VLEV IREF IBH VDD VDDH VSS LPT LPR VAGC agc_detector

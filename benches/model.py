@@ -31,6 +31,9 @@ INCREMENTAL_WEIGHT = 10.0
 # The DAC's edges, about 0.4 ns from its switched 1 pF, are kept at the model's value and not simulated
 DAC_EDGE_TAU = 0.3e-9
 
+# The offset loop's sense pole is an estimate, 20 kOhm with about 0.4 pF of OTA gate and MIM, and is not fitted
+SENSE_TAU = 8e-9
+
 # Test-mode run: code 3 toggling from the ramp, VAGC read over the last four TCLK cycles
 TEST_CODE = 3
 TEST_STOP_NS = 970.0
@@ -79,6 +82,8 @@ PARAMETERS = [
     ("SWING_LIMIT", "swing_limit", 1e3, "post_limit_mv"),
     ("TAU_POST", "tau_post", 1e12, "post_pole_ps"),
     ("V_OUT_CM", "v_out_cm", 1.0, "post_common_mode_v"),
+    ("OFFSET_RATE", "offset_rate", 1e-6, "offset_rate_per_us"),
+    ("TAU_SENSE", "tau_sense", 1e9, "offset_sense_ns"),
     ("I_UNIT", "i_unit", 1e6, "dac_unit_ua"),
     ("TAU_DAC", "tau_dac", 1e9, "dac_edge_tau_ns"),
     ("VAGC_TRIP_MISSION", "trip_mission", 1.0, "trip_mission_vagc_v"),
@@ -126,6 +131,8 @@ def extract(folder, figures):
     params.update(fit.tia_capacitances(states[:len(DARK_VAGC)], params["gm"], params["go"]))
     params.update(fit.post_amplifier(folder))
     params["gain_post"], params["tau_post"] = fit.post_pole(states[0])
+    params.update(fit.offset_loop(folder, figures["offset_node_f"]))
+    params["tau_sense"] = SENSE_TAU
     params["tau_filter"] = fit.filter_tau(states[0]["frequency"], states[0]["lpt"] / states[0]["tia"])
     params["tau_reference"] = fit.reference_tau(folder)
     across = {code: figures[f"dac_across_v_{code}"] for code in (0, 1, 2, 4, 7)}

@@ -175,6 +175,23 @@ def post_amplifier(folder):
     return {"gain_mean": gain, "swing_limit": float(limit), "v_out_cm": common}
 
 
+def offset_loop(folder, node_capacitance):
+    """Unity-gain rate of the output offset loop: correction gain times OTA Gm over the VCOR node capacitance.
+
+    The OTA current is read as drawn from the held VCOR, so it rises with OUTP - OUTN in a loop that corrects.
+    """
+    main = read_wrdata(pathlib.Path(folder) / "post_main", ["out", "sense"])
+    correction = read_wrdata(pathlib.Path(folder) / "post_correction", ["out"])
+    small = np.abs(main["out"]) <= 0.02
+    if small.sum() < 3:
+        raise ValueError("post_main: too few points within 20 mV of a balanced output")
+    gm_sense = float(np.polyfit(main["out"][small], main["sense"][small], 1)[0])
+    gain = float(np.polyfit(correction["v-sweep"], correction["out"], 1)[0])
+    if gm_sense <= 0 or gain <= 0:
+        raise ValueError(f"offset loop has no negative feedback: Gm {gm_sense:.3g} S, gain {gain:.3g}")
+    return {"offset_rate": gm_sense * gain / node_capacitance}
+
+
 def reference_tau(folder):
     """Threshold filter time constant from DREF over REP_OUT."""
     data = read_wrdata(pathlib.Path(folder) / "ac_reference", ["reference"])

@@ -32,6 +32,9 @@ rtia tia_force xdut.tia_out 1e12
 elpt lpt_dark 0 xdut.lpr 0 1
 vlpt lpt_force lpt_dark dc 0
 rlpt lpt_force xdut.lpt 1e12
+ecor cor_ref 0 xdut.xpost.vref 0 1
+vcor cor_force cor_ref dc 0 ac 0
+rcor cor_force xdut.xpost.vcor 1e12
 
 .control
 set num_threads=1
@@ -230,15 +233,30 @@ alter vforce dc = 0
 alter vforce acmag = 0
 
 * post-amplifier pairs, TIA_OUT and LPT forced about the replica's filtered level
+* VCOR is held on VREF, so the output offset loop is open and its OTA current is read in vcor.
 alter rtia = 1e-3
 alter rlpt = 1e-3
+alter rcor = 1e-3
 dc vtia -0.2 0.2 0.005
 let out = v(outp) - v(outn)
 let cm = 0.5 * (v(outp) + v(outn))
-wrdata post_main out cm
+let sense = -i(vcor)
+wrdata post_main out cm sense
 destroy all
 dc vlpt -0.2 0.2 0.005
 let out = v(outp) - v(outn)
 wrdata post_mean out
+destroy all
+
+* output offset loop: correction gain against VCOR, and the capacitance of its node
+dc vcor -0.02 0.02 0.001
+let out = v(outp) - v(outn)
+wrdata post_correction out
+destroy all
+alter vcor acmag = 1
+ac lin 1 1e6 1e6
+let cnode = abs(imag(i(vcor))) / (2 * 3.14159265358979 * 1e6)
+echo offset_node_f = $&cnode
+alter vcor acmag = 0
 .endc
 .end

@@ -53,6 +53,10 @@ module gulrx_model #(
     parameter real TAU_POST = 67.17e-12,
     parameter real V_OUT_CM = 0.8659,
 
+    // output offset loop: sense filter, and the integrator's unity-gain rate in 1/s
+    parameter real TAU_SENSE = 8.0e-9,
+    parameter real OFFSET_RATE = 17.0e6,
+
     // test DAC and comparator
     parameter real I_UNIT = 98.9e-6,
     parameter real TAU_DAC = 300.0e-12,
@@ -85,18 +89,21 @@ module gulrx_model #(
   real reference = THRESHOLD_MISSION;
   real v_agc = 0.0;
   real swing = 0.0;
+  real sensed = 0.0;
+  real correction = 0.0;
   real i_dac = 0.0;
   real i_last = 0.0;
   real time_s = 0.0;
   logic [2:0] units;
 
   // Discrete-time coefficients of the first-order lags
-  real k_filter, k_reference, k_post, k_dac;
+  real k_filter, k_reference, k_post, k_dac, k_sense;
   initial begin
     k_filter = 1.0 - $exp(-STEP / TAU_FILTER);
     k_reference = 1.0 - $exp(-STEP / TAU_REFERENCE);
     k_post = 1.0 - $exp(-STEP / TAU_POST);
     k_dac = 1.0 - $exp(-STEP / TAU_DAC);
+    k_sense = 1.0 - $exp(-STEP / TAU_SENSE);
     agc_act = 1'b0;
   end
 
@@ -168,9 +175,11 @@ module gulrx_model #(
     if (v_agc < floor) v_agc = floor;
     if (v_agc > VAGC_CLAMP) v_agc = VAGC_CLAMP;
 
-    // Post-amplifier with its mean subtraction and load pole
+    // Post-amplifier with its mean subtraction, output offset loop and load pole
+    sensed = sensed + (swing - sensed) * k_sense;
+    correction = correction + OFFSET_RATE * sensed * STEP;
     swing = swing + (SWING_LIMIT * ($tanh(GAIN_POST * drop / SWING_LIMIT)
-        - $tanh(GAIN_MEAN * low_passed / SWING_LIMIT)) - swing) * k_post;
+        - $tanh(GAIN_MEAN * low_passed / SWING_LIMIT)) - correction - swing) * k_post;
   end
 
   assign outp = V_OUT_CM + 0.5 * swing;

@@ -126,7 +126,7 @@ N 1660 170 1660 200 {lab=VREF}
 N 1660 200 1700 200 {lab=VREF}
 N 1700 200 1700 230 {lab=VREF}
 N 1700 200 1800 200 {lab=VREF}
-N 1800 200 1800 220 {lab=VREF}
+N 1800 190 1800 200 {lab=VREF}
 N 1700 140 1700 110 {lab=VDD}
 N 1700 170 1740 170 {lab=VDD}
 N 1620 260 1660 260 {lab=VBN}
@@ -187,6 +187,9 @@ C {lab_pin.sym} 1740 260 0 1 {name=l29 lab=VSS}
 T {VREF at the density of MPA,
 near the OTA's output level} 1640 340 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1610 200 0 0 {name=l30 lab=VREF}
-C {sg13g2_pr/cap_cmim.sym} 1800 250 0 0 {name=CREF model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 280 0 1 {name=l31 lab=VSS}
-T {holds VREF still at 100 MHz} 1830 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 160 0 0 {name=CREF model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 130 0 1 {name=l31 lab=VDD}
+T {ties VREF, and through CINT VCOR,
+to VDD at 100 MHz, so supply ripple
+reaches the correction pair as
+common mode} 1830 250 0 0 0.2 0.2 {}

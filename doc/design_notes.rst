@@ -614,6 +614,83 @@ seeds 4, 6, 7, 11, 17, 18 and 19. The first run of the trip seeds, on
 c3cf752 with the same test-mode floor, read 8 of 30 seeds wrong. The next
 section gives the analysis.
 
+Output offset loop
+------------------
+
+Nothing in gulrx is trimmed, so the offset of OUTP - OUTN must fit the eye
+budget at 3 sigma over mismatch. The mean-subtraction pair removes the
+data's mean and the TIA to replica offset, because it is fed from the TIA
+side, but the post-amplifier's own pairs and loads lie after it. Over 30
+seeds (``offsets`` bench, extracted core) their offset had a sigma of 7.5 mV
+at fast_cold and 8.2 mV at slow_cold, so mean +- 3 sigma reached 24 mV
+against a 40 uA p-p swing of 60 to 81 mV.
+
+The post-amplifier now holds its own offset inside a loop. An OTA senses
+OUTP - OUTN through 20 kOhm into its gates and a small MIM on each side (a
+sense pole near 20 MHz), and integrates the difference on VCOR. A correction
+pair (24 um / 0.13 um a side, 200 uA tail from VBT) compares VCOR with a
+reference VREF and steers up to +-50 mV of output. The mean-subtraction
+pair stays as it was, so the data's mean is still removed at every level
+and the loop only has to carry the offsets. What is left at the output is
+the OTA's own offset. Its input pair is 10 um / 4 um (40 um2, weak
+inversion at 0.75 uA a side), and its PMOS mirror is 4 um / 4 um, whose gm
+is about a third of the pair's. The absolute length mismatch of the kit's
+model (2 nm per instance) makes a 0.13 um device carry about 1.5 % of
+current mismatch however wide it is, so every matched device of the loop
+is long.
+
+The integrating capacitor CINT (0.5 pF) runs from VCOR to VREF, and VREF
+is a PMOS diode at the mirror's density, decoupled to VDD by 0.6 pF. VCOR
+therefore starts on VREF at power-up and the OTA only walks it through the
+offset, and supply ripple reaches both gates of the correction pair alike.
+With VREF decoupled to VSS instead, the supply rejection at 600 uA DC and
+slow_cold fell to 20.80 dB, and with it decoupled to VDD it is 21.93 dB
+(schematic post-amplifier, ``signoff sim`` of ``psrr``).
+
+The loop's crossover is 2.07 MHz at slow_hot, 2.76 MHz at typical and
+3.91 MHz at fast_cold with 69.6 to 78.0 degrees of phase margin (row
+``offset_loop_stability``), under the 5.3 MHz corner of the mean
+subtraction (row ``offset_loop_crossover``). Together with the mean
+subtraction the high-pass response now lifts slightly near 10 MHz, so the
+transimpedance read at 10 MHz rose from 68.64 to 69.48 dBOhm at fast_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 30 seeds, extracted core
+     - slow_cold before
+     - slow_cold now
+     - fast_cold before
+     - fast_cold now
+   * - OUTP - OUTN in the dark, sigma (mV)
+     - 8.23
+     - 1.47
+     - 7.53
+     - 1.38
+   * - OUTP - OUTN in the dark, mean +- 3 sigma (mV)
+     - -25.5 to 24.0
+     - -4.5 to 4.3
+     - -23.2 to 21.9
+     - -3.8 to 4.5
+   * - OUTP - OUTN at 600 uA DC, mean +- 3 sigma (mV)
+     - -24.2 to 22.6
+     - -4.5 to 4.2
+     - -22.5 to 21.1
+     - -3.8 to 4.5
+
+The row limit of +-7.5 mV comes from the eye budget: an offset d costs
+2d/swing of eye about 0 V, and 7.5 mV on the least 40 uA p-p swing seen
+over seeds (60 mV at fast_cold) takes the nominal eye of 75.9 % to about
+50 %. The 3 sigma figures sit at 60 % of it.
+
+The loop holds the time average of OUTP - OUTN at zero, while the eye is
+centred on the midpoint of the one and zero levels at the sampling
+phase. The two differ where rise and fall are not alike, so the nominal
+mean level of the transient is +1.6 to +2.5 mV at most corners and 5.8 mV
+at 1.2 mA p-p and slow_cold, against 1.4 mV at fast_cold before (frontend
+bench, extracted core). The nominal eye therefore fell by 1 to 2 points:
+75.9 % at fast_cold, 78.3 % at slow_cold and 80.4 % at typical.
+
 Trip over mismatch
 ------------------
 
@@ -977,3 +1054,21 @@ CI over its 20 minutes
    with a time step too small at 42 ns. The powerup bench's limit went from
    50 to 100 ps, which left both input peaks within 0.01 mV at typical. It
    took 8 minutes on a busy machine, against 9.6 in the CI run.
+
+Offset loop reference on VSS
+   The first output offset loop decoupled VREF to VSS. VREF is a PMOS diode
+   from VDD, whose gate-source capacitance then carried part of the supply
+   ripple onto VREF but not onto VCOR, and the correction pair turned the
+   difference into output ripple. The supply rejection at 600 uA DC and
+   slow_cold fell from 21.05 to 20.80 dB against the same loop with its
+   tail off. VREF is now decoupled to VDD, and CINT ties VCOR to VREF, so
+   the ripple is common mode on the pair (21.93 dB).
+
+Model fit with the offset loop closed
+   The model bench fits the post-amplifier's gains from DC sweeps of
+   TIA_OUT and LPT. With the output offset loop closed, the integrator
+   nulled the output in those sweeps, and the fit would have read a gain
+   near zero. The block runs now hold VCOR on VREF through a forcing
+   resistor during the post-amplifier sweeps, read the OTA current there,
+   and sweep VCOR for the correction gain, from which the loop's rate is
+   fitted.

@@ -56,7 +56,7 @@ check: test signoff
 
 corners:
 	$(MAKE) netlist pydeps core
-	$(PYTHON) benches/run_corners.py --jobs $(or $(JOBS),4)
+	$(PYTHON) benches/run_corners.py --jobs $(or $(JOBS),4) $(if $(SEEDS),--seeds $(SEEDS))
 
 # Draw the core in Magic. Magic leaves EXTBlock (111/0) out of its rppd, so each resistor's pSD is copied to that layer.
 core:

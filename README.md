@@ -155,7 +155,7 @@ to show that the AGC needs no clock. `make check` is what CI runs.
 |---|---|
 | `make core` | draws the core with `layout/core.tcl` in Magic into `build/core/core.gds` |
 | `make lvs` | matches the drawn core with its schematic and writes `build/extracted/core.spice` |
-| `make corners` | runs the benches once at the crossing corners, and the frontend and trip benches over 30 seeds at slow_cold, into `build/corners/table.md` (about two hours on 8 cores) |
+| `make corners` | runs the benches once at the crossing corners, the frontend and offsets benches over 30 seeds at slow_cold and fast_cold, the trip bench over 30 seeds at slow_cold and `TRIP_CORNER` of `benches/run_corners.py`, and the DAC error bench over 30 seeds at typical, into `build/corners/table.md`, with a table of each seeded figure's mean, sigma, worst seed and 3 sigma against its target, and `build/corners/seeds.csv`, from which `benches/mismatch_table.py` writes the datasheet's mismatch table (about three hours on 8 cores, estimated from the bench run times) |
 | `make model` | runs the model bench at typical: block simulations, the model in Icarus and the transistors at 600 uA p-p |
 | `make testmode` | runs the tester sequence on transistors with the gate-level sequencer at every locked corner, into `build/testmode/table.md` |
 | `make sweeps` | swing against level, dark-to-light steps and 2 mA p-p overload on transistors at typical, and the model's longer records, into `build/sweeps/table.md` |

@@ -81,6 +81,8 @@ def make_jobs(jobs_allowed, seeds):
             jobs.append({"bench": bench, "corner": corner, "samples": 0, "cores": 1,
                          "label": f"{bench}-{corner}", "title": f"{bench} at {corner}"})
     for bench, corner, extra in SEED_RUNS:
+        if any(job["label"] == f"{bench}-{corner}-seeds" for job in jobs):
+            continue
         jobs.append({"bench": bench, "corner": corner, "samples": seeds, "cores": jobs_allowed, "extra": extra,
                      "label": f"{bench}-{corner}-seeds", "title": f"{bench} at {corner}, {seeds} seeds"})
     return jobs

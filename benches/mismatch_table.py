@@ -26,7 +26,7 @@ LABELS = {
 
 
 def corners(bench):
-    return [corner for name, corner, _ in SEED_RUNS if name == bench]
+    return list(dict.fromkeys(corner for name, corner, _ in SEED_RUNS if name == bench))
 
 
 def target_words(minimum, maximum):

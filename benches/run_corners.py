@@ -38,8 +38,8 @@ TARGETS = {
         ("trip_current_ua", 213.0, 281.0, "uA"),  # trip window less the DAC allowance, p-p
     ],
     "offsets": [
-        ("offset_dark_mv", -8.0, 8.0, "mV"),  # output offset in the dark
-        ("offset_full_mv", -8.0, 8.0, "mV"),  # output offset at 600 uA DC
+        ("offset_dark_mv", -7.5, 7.5, "mV"),  # output offset in the dark
+        ("offset_full_mv", -7.5, 7.5, "mV"),  # output offset at 600 uA DC
         ("drop_600u_mv", 27.0, 33.0, "mV"),  # held drop against the 30 mV threshold, 600 uA DC
     ],
 }

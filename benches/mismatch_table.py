@@ -3,7 +3,6 @@
 
 import argparse
 import csv
-import itertools
 import pathlib
 import shlex
 import sys
@@ -11,7 +10,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from run_corners import SEED_RUNS, TARGETS
+from run_corners import SEED_RUNS, TARGETS, targets
 
 LABELS = {
     "eye_height_pct": "eye opening about 0 V",
@@ -22,6 +21,7 @@ LABELS = {
     "offset_dark_mv": "output offset, dark",
     "offset_full_mv": "output offset, 600 uA DC",
     "drop_600u_mv": "held drop, 600 uA DC",
+    "drop_20u_mv": "held drop, 20 uA DC",
 }
 
 
@@ -63,8 +63,9 @@ def main():
              "   * - Figure", "     - Unit", "     - Corner", "     - Seeds", "     - Mean", "     - Sigma",
              "     - 3 sigma", "     - Target"]
     short = []
-    for bench, targets in TARGETS.items():
-        for (figure, least, greatest, unit), corner in itertools.product(targets, corners(bench)):
+    for bench in TARGETS:
+        for corner, (figure, least, greatest, unit) in ((corner, target) for corner in corners(bench)
+                                                         for target in targets(bench, corner)):
             row = found.get((bench, corner, figure))
             if row is None or row["status"] not in ("met", "not met"):
                 reason = "not run" if row is None else row["status"]

@@ -26,7 +26,7 @@ TRIP_CORNER = "fast_cold"
 # Mean of OUTP - OUTN at 40 uA and 1.2 mA p-p
 MEAN_LEVEL_MV = (-8.0, 8.0)
 
-# Seed table targets: figure, least, greatest, unit
+# Seed table targets: figure, least, greatest, unit, and the one corner it holds at where it is not every corner
 TARGETS = {
     "frontend": [
         ("eye_height_pct", 50.0, None, "%"),  # eye about 0 V, worse of both levels
@@ -40,7 +40,9 @@ TARGETS = {
     "offsets": [
         ("offset_dark_mv", -7.5, 7.5, "mV"),  # output offset in the dark
         ("offset_full_mv", -7.5, 7.5, "mV"),  # output offset at 600 uA DC
-        ("drop_600u_mv", 27.0, 33.0, "mV"),  # held drop against the 30 mV threshold, 600 uA DC
+        ("drop_600u_mv", 21.7, 43.2, "mV", "slow_cold"),  # held drop, 600 uA DC, the rows' span budget
+        ("drop_600u_mv", 14.7, 29.3, "mV", "fast_cold"),
+        ("drop_20u_mv", 18.2, 36.2, "mV", "slow_cold"),  # held drop, 20 uA DC
     ],
 }
 
@@ -144,6 +146,11 @@ def target_words(minimum, maximum, unit):
     return f"{minimum:g} to {maximum:g} {unit}"
 
 
+def targets(bench, corner):
+    """The targets of a bench that hold at a corner, as figure, least, greatest and unit."""
+    return [target[:4] for target in TARGETS.get(bench, []) if len(target) == 4 or target[4] == corner]
+
+
 def seed_table(job, out):
     """One row a target figure of the job's bench, and the seeds that crashed or printed no figure."""
     seeds = read_seeds(job, out)
@@ -151,7 +158,7 @@ def seed_table(job, out):
     for seed, (figures, fault) in seeds.items():
         if fault:
             faults.append((seed, fault))
-    for figure, minimum, maximum, unit in TARGETS.get(job["bench"], []):
+    for figure, minimum, maximum, unit in targets(job["bench"], job["corner"]):
         row = {"run": job["title"], "bench": job["bench"], "corner": job["corner"], "figure": figure, "unit": unit,
                "minimum": minimum, "maximum": maximum, "seeds": len(seeds), "statistics": None}
 

@@ -232,28 +232,25 @@ T {2.5 pF, 30 ns like
 the other filters} 1200 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1340 -280 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
 T {threshold node} 1360 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -280 0 0 {name=MTB l=2u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -280 0 0 {name=MTB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -280 0 0 {name=l2 lab=VBN}
 C {lab_pin.sym} 1580 -280 0 1 {name=l3 lab=VSS}
-T {2.25 uA in RDR puts DREF
-27 mV under ROUT, which centres
-the 1.2 mA p-p swing on the
-unregulated 40 uA p-p swing
-at fast_cold} 1640 -310 0 0 0.2 0.2 {}
+T {2.5 uA in RDR puts DREF
+30 mV under ROUT} 1640 -310 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1500 -220 0 0 {name=l4 lab=TM}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -160 0 0 {name=MTA l=2u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -160 0 0 {name=MTA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -160 0 0 {name=l5 lab=VBN}
-T {two 0.9 units in series
-give 2.25 uA} 1610 -180 0 0 0.2 0.2 {}
+T {two units in series give
+half a unit, 2.5 uA} 1610 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -280 0 0 {name=MSW l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1860 -280 0 0 {name=l6 lab=TEST}
 C {lab_pin.sym} 1980 -280 0 1 {name=l7 lab=VSS}
 T {test-mode switch} 2040 -310 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1900 -220 0 0 {name=l8 lab=TT}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -160 0 0 {name=MTT l=2u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -160 0 0 {name=MTT l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1860 -160 0 0 {name=l9 lab=VBN}
-T {5.25 uA more sets the
-test threshold at 90 mV} 2010 -180 0 0 0.2 0.2 {}
+T {one more unit triples
+the threshold in test mode} 2010 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2680 -760 0 1 {name=ML1 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {mirror load on VDDH} 2580 -790 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2920 -760 0 0 {name=ML2 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -12,6 +12,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+from frontend import LEVELS, deck, measures, merge
 from frontend_post import figures
 
 MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
@@ -42,46 +43,39 @@ def top_level():
     return lines
 
 
-def deck_text(tclk_stopped):
-    """Return the frontend deck with typical models, absolute include paths and the extracted core."""
-    lines = (ROOT / "benches" / "frontend.sp").read_text().split("\n")
-    body = []
-    for line in lines[1:]:
-        match = re.match(r"\.include\s+(\S+)", line)
-        if match and match[1].endswith("gulrx.spice"):
-            body += top_level()
-            continue
-        if match and not match[1].startswith("$"):
-            line = f".include {(ROOT / 'benches' / match[1]).resolve()}"
-        if tclk_stopped and line.startswith("vclk "):
-            line = "vclk clkin 0 0"
-        body.append(line)
-    return "\n".join([lines[0], *TYPICAL, *body])
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--tclk-stopped", action="store_true", help="hold TCLK low for the whole run")
     arguments = parser.parse_args()
     folder = ROOT / "build" / ("tia_tclk_stopped" if arguments.tclk_stopped else "tia")
     shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-
-    # Write and run the deck
-    (folder / "run.sp").write_text(deck_text(arguments.tclk_stopped))
-    shutil.copy(pathlib.Path(MODELS) / ".spiceinit", folder / ".spiceinit")
     print(f"running the front end at typical, with the extracted core, in {folder}" + (" with TCLK held low" if arguments.tclk_stopped else ""))
+
+    # Write both levels' decks and run them side by side
     environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in result.stdout.split("\n") if line.lower().startswith("error")]
-    if result.returncode or errors:
-        sys.exit(f"ngspice failed, see {folder / 'run.log'}: {errors[:2]}")
-    for line in result.stdout.split("\n"):
-        if re.match(r"(in_peak|vagc_end|vagc_peak)\w* += ", line):
-            print(line.split(" from=")[0].split(" at=")[0])
+    runs = []
+    for level in LEVELS:
+        (folder / level).mkdir(parents=True)
+        lines = deck(level, top_level()).split("\n")
+        if arguments.tclk_stopped:
+            lines = ["vclk clkin 0 0" if line.startswith("vclk ") else line for line in lines]
+        (folder / level / "run.sp").write_text("\n".join([lines[0], *TYPICAL, *lines[1:]]))
+        shutil.copy(pathlib.Path(MODELS) / ".spiceinit", folder / level / ".spiceinit")
+        log = open(folder / level / "run.log", "w")
+        runs.append((level, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder / level, env=environment,
+                                                  stdout=log, stderr=subprocess.STDOUT)))
+    for level, log, process in runs:
+        code = process.wait()
+        log.close()
+        text = (folder / level / "run.log").read_text()
+        errors = [line for line in text.split("\n") if line.lower().startswith("error")]
+        if code or errors:
+            sys.exit(f"ngspice failed, see {folder / level / 'run.log'}: {errors[:2]}")
+        for name, value in measures(text, level).items():
+            print(f"{name} = {value:.5g}")
 
     # Measure the eye and draw it
+    merge(folder)
     figures(folder, folder / "eye.png")
 
 

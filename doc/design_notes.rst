@@ -1072,3 +1072,27 @@ Model fit with the offset loop closed
    resistor during the post-amplifier sweeps, read the OTA current there,
    and sweep VCOR for the correction gain, from which the loop's rate is
    fitted.
+
+Frontend seeds compared two dies
+   The frontend bench ran its 40 uA and 1.2 mA p-p receivers side by side
+   in one deck. The kit draws mismatch for each device instance, so in a
+   seeded run the two receivers were two different dies, and the swing
+   span over seeds divided the 1.2 mA p-p swing of one die by the 40 uA
+   p-p swing of another. That is why the two swings did not move together
+   over seeds (see "Corners and crossings"), and why the detector offset
+   seemed to move the span directly. The bench now runs each level on a
+   receiver of its own deck. Both decks carry the same netlist ahead of
+   the stimulus, so a seed draws the same die at both levels, and the same
+   die as the ``offsets`` bench (the dark drop and output offset of seed 3
+   at fast_cold agree to every printed digit in all three).
+
+Threshold re-centred at 27 mV
+   The mission threshold was lowered from 30 to 27 mV (threshold sinks
+   1.8 um instead of 2 um, the test-mode sink 2.1 um so that the test
+   threshold stayed at 90 mV), on the assumption that 40 uA p-p lies below
+   AGC onset at fast_cold and that only the 1.2 mA p-p swing follows the
+   threshold there. The frontend bench at fast_cold showed otherwise: the
+   40 uA p-p swing fell with the 1.2 mA p-p swing (69.2 and 85.6 mV against
+   75.6 and 93.8 mV), the swing span stayed at 1.85 dB, and the clamp
+   margin at fast_cold fell from 172 to 166 mV. The threshold is back at
+   30 mV.

@@ -306,3 +306,85 @@ core was simulated from its extracted layout.
        swing span as the 40 ps frontend run without it. ``make testmode``
        with the whole sequencer read 0b11111000 at every locked corner,
        about 70 CPU minutes a corner. CI time is in the README.
+
+Review of the signed-off design
+-------------------------------
+
+The design as signed off was reviewed again: ``.ci/run`` repeated on a
+clean clone, the netlists, benches, layout script and run logs read, and
+the frontend bench run at fast_cold over 8 seeds with the extracted core.
+A later review read the plan for the work after sign-off (PR rows). The
+offsets work answers RS-1, RS-2 and RS-5 with PR-1, PR-2 and PR-5. RS-3,
+RS-4, PR-3 and PR-4 belong to later work and are not answered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, present result
+   * - RS-1
+     - Fast_cold, 8 seeds, extracted core: eye about 0 V from 44.7 to
+       78.7 %, swing span from 0.39 to 3.40 dB, mean level at 40 uA p-p
+       from -12.2 to +8.0 mV. The post-amplifier's own pair and load
+       mismatch lies after the mean subtraction.
+     - serious
+     - The post-amplifier holds its own offset inside an output offset
+       loop: an OTA with 40 um2, 4 um long input devices senses OUTP -
+       OUTN and integrates it on VCOR, which steers a correction pair
+       (section "Output offset loop" of the design notes). The frontend
+       bench runs each level on its own receiver, so that a seed is one
+       die at both levels.
+     - Rows ``offset_dark_mismatch`` and ``offset_full_mismatch`` (30
+       seeds at slow_cold and fast_cold, mean +- 3 sigma within +-7.5 mV):
+       @OFFSET_RESULT@. Frontend at fast_cold over 8 seeds: @SEEDS_RESULT@.
+   * - RS-2
+     - Slow_cold, 30 seeds, DAC toggling: AGC_ACT reads the wrong code in
+       8 seeds. The trip current spreads by 54 uA (sigma) against a 34 uA
+       half window.
+     - serious
+     - @TRIP_FIX@
+     - @TRIP_RESULT@
+   * - RS-5
+     - The four-times detector and the 1.2 times integrator Gm were
+       rejected on runs of a design that predates the raised VAGC floor.
+     - serious
+     - Both were run again on the present design at slow_cold and
+       fast_cold (design notes, "Larger detector for offset" and
+       "Integrator Gm rerun").
+     - @RS5_RESULT@
+   * - PR-1
+     - Cutting only the detector and the comparator leaves the TIA to
+       replica offset (2.2 mV sigma from MI1 and MI2) in the trip, about
+       45 uA at 3 sigma against a 34 uA half window.
+     - serious
+     - The offset is a device group of the trip's error budget.
+     - @PR1_RESULT@
+   * - PR-2
+     - An output-sensing correction is a feedback loop: proportional gain
+       leaves the data's mean divided by 1 + G and moves the high-pass
+       corner up.
+     - serious
+     - The output offset loop is an integrator with its crossover under
+       the 5.3 MHz corner of the mean subtraction and its sense pole near
+       20 MHz. The mean subtraction stays, so the loop carries only the
+       offsets.
+     - Rows ``offset_loop_stability`` and ``offset_loop_crossover`` in the
+       ``stability`` bench: @PR2_RESULT@. The transimpedance read at
+       10 MHz rose at fast_cold (@ZT_RESULT@), because the combined
+       high-pass response lifts slightly near 10 MHz.
+   * - PR-5
+     - Fixed seeds are redrawn when the netlist changes, and 3 sigma from
+       30 samples has about 13 % error, so a row designed to 90 % of its
+       limit fails a redraw one time in five.
+     - serious
+     - Each mismatch row is aimed at about three quarters of its limit and
+       says so in its ``about``. Redraws are recorded.
+     - The output offset rows sit at @OFFSET_SHARE@ of their limit. The
+       post-amplifier's new devices redrew every seed: the detector's
+       drop at 600 uA DC moved from sigma 3.62 to 3.00 mV at slow_cold
+       and from 2.65 to 2.28 mV at fast_cold with no change to the
+       detector.

@@ -1019,6 +1019,33 @@ Larger detector for offset
    the loop's averaging of the signal changed with them. The detector was
    left as it was, and the trip over mismatch stays listed.
 
+   That rejection rested on a design from before the VAGC floor was
+   raised, so the same four-times detector was run again on the design of
+   commit 331ca88 (``signoff sim`` of ``frontend`` and ``offsets``, extracted
+   core, the frontend deck of that commit with both levels in one deck).
+   The swing span came out 0.15 dB at slow_cold against 0.26 dB for the
+   detector as built, and 1.97 against 1.90 dB at fast_cold, both under
+   their row, with 101.0 and 102.7 mV of swing at slow_cold against 111.1
+   and 114.4 mV. Settling at 1.2 mA p-p rose from 318 to 337 ns at
+   slow_cold and from 218 to 272 ns at fast_cold, and the AGC phase
+   margin at typical fell from 69.4 to 66.0 degrees. Over 30 seeds the
+   drop at 600 uA DC fell from 2.65 to 1.59 mV (sigma) at fast_cold but
+   rose from 3.62 to 4.18 mV at slow_cold, where one seed held only 8.2 mV
+   at 20 uA DC. The span no longer rules it out, but the slow_cold spread
+   was not explained in the runs made, so it was not built.
+
+Integrator Gm rerun
+   The 1.2 times integrator Gm (degeneration from 12 to 8 kOhm) was run
+   again on the design of commit 331ca88 for the same reason. Settling at
+   1.2 mA p-p came out 380 ns at slow_cold against 318 ns, and 264 against
+   218 ns at fast_cold, within the 400 ns target, and the swing span
+   0.27 dB at slow_cold and 1.75 dB at fast_cold. The AGC crossover rose
+   from 0.94 to 1.43 MHz to 1.11 to 1.64 MHz at slow_hot and reached 1.52
+   to 1.79 MHz at slow_cold, with 70.4 and 67.6 degrees of phase margin.
+   Settling at slow_hot, the corner with the slowest settling (370 ns as
+   built), was not run with it, so it was not built, and the crossover
+   stays listed.
+
 Swing span over mismatch
    The first frontend run over seeds at slow_cold (``make corners`` on the
    design of commit c3cf752, stopped after 15 of its 30 seeds) put the swing

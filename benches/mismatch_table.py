@@ -48,6 +48,7 @@ def main():
     parser.add_argument("--run", required=True, help="words that name the run, for the header")
     parser.add_argument("--out", default="doc/mismatch.rst")
     parser.add_argument("--partial", action="store_true", help="write the runs that are there and mark the rest")
+    parser.add_argument("--bench", action="append", choices=list(TARGETS), help="only this bench's figures (repeatable)")
     arguments = parser.parse_args()
 
     # Read the seed table
@@ -63,7 +64,7 @@ def main():
              "   * - Figure", "     - Unit", "     - Corner", "     - Seeds", "     - Mean", "     - Sigma",
              "     - 3 sigma", "     - Target"]
     short = []
-    for bench in TARGETS:
+    for bench in arguments.bench or TARGETS:
         for corner, (figure, least, greatest, unit) in ((corner, target) for corner in corners(bench)
                                                          for target in targets(bench, corner)):
             row = found.get((bench, corner, figure))

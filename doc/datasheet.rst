@@ -8,7 +8,9 @@ a voltage, and an automatic gain control opens an NMOS shunt branch across
 its feedback resistor as the light grows, so the differential output swing
 stays near 100 mV from 40 uA to 2 mA p-p. An identical replica TIA gives the
 dark reference and cancels supply ripple, and a resistor-loaded
-post-amplifier removes the slow mean so that the eye is centred on 0 V. A
+post-amplifier removes the slow mean so that the eye is centred on 0 V. The
+post-amplifier also holds its own offset in a slow output offset loop,
+because nothing in gulrx is trimmed. A
 test DAC, a clocked comparator and a test sequencer let a production tester
 check the AGC without light.
 
@@ -133,6 +135,27 @@ range over 30 fixed seeds at typical. The figures are from the
 which ended SIGNOFF PASS.
 
 .. include:: electrical.rst
+
+Offsets over mismatch
+---------------------
+
+Nothing is trimmed, so every offset must fit its budget at 3 sigma over
+mismatch. The output offset of OUTP - OUTN costs eye about 0 V, and the
+drop that the AGC holds sets the 1.2 mA p-p swing. The ``offsets`` bench
+reads both at DC light over 30 fixed seeds at slow_cold and fast_cold, the
+corners with the widest and the narrowest 40 uA p-p swing, with the
+extracted core. The output offset loop leaves about 1.4 mV (one sigma) at
+the output, against 7.5 to 8.2 mV without it. The drop's spread comes from
+the detector and is not yet inside the span budget that its rows assume
+(see Known limits).
+
+.. include:: mismatch.rst
+
+The frontend bench over 8 fixed seeds at fast_cold, each seed one die at
+both levels (``signoff sim`` on commit 9ef7426, extracted core), gave an
+eye about 0 V of 72.9 to 75.9 % and a swing span of 1.77 to 3.20 dB, with
+the mean output level between 0.2 and 3.7 mV. The 30-seed runs of
+``make corners`` were not made on this design.
 
 Typical curves
 --------------
@@ -329,7 +352,10 @@ Photodiode
 Outputs
    OUTP and OUTN are designed for the CDR input, 150 fF a side. The mean of
    the data is removed, so the eye is centred on 0 V and you can slice at
-   0 V.
+   0 V. The output offset loop holds the time average of OUTP - OUTN at
+   zero with a crossover of 2 to 4 MHz, and leaves a mean level of about
+   +2 mV at the sampling phase, because the one and zero edges are not
+   alike.
 
 Known limits
 ------------
@@ -340,8 +366,11 @@ These are listed in ``signoff/pending`` and are not met.
   but over seeds at slow_cold 9 of 23 read code 2 or code 3 wrongly, and at the crossing of fs transistors at -20 C and 1.32 V
   AGC_ACT stays low at code 3. A good die can therefore fail the test-mode
   signature.
-- The swing span over mismatch. Over 30 seeds at slow_cold one seed has a
-  span of 4.22 dB against 3 dB.
+- The swing span over mismatch. Over 8 seeds at fast_cold, each one die at
+  both levels, one seed has a span of 3.20 dB against 3 dB.
+- The drop that the AGC holds over 30 seeds at slow_cold and fast_cold
+  spreads by 2.3 to 3.4 mV (one sigma), wider than the span budget of its
+  rows, which assume that the 40 uA p-p swing does not follow it.
 - Cascode headroom in test mode at the crossing of ff transistors with wcs
   resistors at 85 C and 1.14 V: 33 mV over Vdsat against 50 mV, in the on
   half of code 3.

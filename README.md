@@ -7,7 +7,8 @@ NMOS shunt branch across the feedback resistor opens as the mean output level
 drops, so the output swing stays within 3 dB from 40 uA to 1.2 mA p-p. An
 identical replica TIA gives the dark reference and cancels supply ripple, and
 a resistor-loaded post-amplifier removes the slow mean and drives the CDR
-input with an eye centred on 0 V. The AGC control stage runs from the 3.3 V
+input with an eye centred on 0 V. Nothing is trimmed, so the post-amplifier
+holds its own offset in a slow output offset loop. The AGC control stage runs from the 3.3 V
 I/O supply, and a test DAC with a clocked comparator lets a tester check the
 AGC without light.
 
@@ -97,29 +98,31 @@ photodiode does and loads it as the post-amplifier does (at least 700 MHz;
 841 MHz at slow_hot and 978 MHz at typical in the same CI run, which ended
 SIGNOFF PASS core).
 
-After extraction the thinnest margins are the peaking at fast_cold (0.34 dB
-under its row), the supply rejection at slow_cold (0.97 dB over), the swing
-span at fast_cold (1.10 dB under) and the AGC settling at slow_hot (30 ns).
-The transimpedance keeps 0.76 dB at the crossing of ss transistors with bcs
-resistors at 85 C (`make corners`). The swing span and eye figures come
-from a frontend bench with a 40 ps step limit; at typical a 20 ps limit gave
-a 0.1 dB smaller span and a 0.5 point higher eye (design notes, "CI over
-its 20 minutes"). The supply rejection over mismatch moved from 25.74 to
-26.10 dB at its worst sample when the sequencer's output gate joined the
-top level. The gate's kit cells draw mismatch of their own, which most
-likely shifts every seed's draws for the receiver's devices; this was not
-checked further. Over 30 seeds at slow_cold the swing span
-misses its row in one seed (4.22 dB), and AGC_ACT reads the wrong code in
-9 of 23 seeds; both stand in `signoff/pending`. The design notes give each
-margin, what was tried to raise it, and the crossing and seeded runs.
+After extraction the thinnest margins are the clamp headroom at fast_cold
+(22.7 mV over its row), the peaking at fast_cold (0.52 dB under), the
+swing span at fast_cold (1.12 dB under), the AGC settling at slow_hot
+(31 ns) and the supply rejection at slow_cold (1.93 dB over). The output
+offset loop moved several figures: the supply rejection at slow_cold rose
+from 20.97 to 21.93 dB, the transimpedance read at 10 MHz at fast_cold from
+68.64 to 69.48 dBOhm and the peaking at fast_cold fell from 1.66 to
+1.48 dB, while the eye at fast_cold fell from 78.1 to 75.8 % and the power
+rose from 8.03 to 8.28 mW. Over 30 seeds the output offset stays within
+-4.5 to +4.5 mV at 3 sigma against its 7.5 mV row, and the drop that the
+AGC holds spreads by 2.3 to 3.4 mV (one sigma), wider than its rows allow;
+those three rows and the other open items stand in `signoff/pending`. The
+frontend bench runs each light level on its own receiver, so that a seed
+is one die at both levels: over 8 seeds at fast_cold the eye stays within
+72.9 to 75.9 % and the span within 1.77 to 3.20 dB. The design notes give
+each margin, what was tried to raise it, and the seeded runs.
 
 The full table, with every corner, is `build/signoff/gulrx/spec/table.md`
 after a run, and the datasheet (`doc/datasheet.rst`) gives every corner. The
-eyes are from `make tia` on commit bd97379 (extracted core, typical: eye
+eyes below are from `make tia` on commit bd97379, before the output offset
+loop (extracted core, typical: eye
 82.2 % at 40 uA and 81.1 % at 1.2 mA p-p about 0 V, swing span 1.19 dB,
 settling 265 ns). The transimpedance, noise and supply rejection curves are
-from `benches/run_plots.py` on the design of commit 5e60e01, at typical
-with the extracted core.
+from `benches/run_plots.py` on the design of commit 5e60e01, before the
+output offset loop, at typical with the extracted core.
 
 ![Eye at typical, 40 uA p-p](doc/eye_40u_typical.png)
 
@@ -186,8 +189,9 @@ OpenROAD flow. The mission benches carry only the sequencer's output gate,
 through which TEST_EN low holds the test parts off, and `make testmode`
 runs the whole gate-level sequencer. The real-number model takes its
 parameters from block simulations at each corner. What is not met is listed
-in `signoff/pending`: the AGC_ACT trip and the swing span over mismatch, the
-cascode headroom in test mode at one crossing, and the AGC crossover band.
+in `signoff/pending`: the AGC_ACT trip, the swing span and the held drop
+over mismatch, the cascode headroom in test mode at one crossing, and the
+AGC crossover band.
 The datasheet is `doc/datasheet.rst`.
 
 ## Layout of the repository

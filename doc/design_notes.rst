@@ -466,9 +466,18 @@ Corners and crossings
 ---------------------
 
 ``make corners`` runs every bench of the models configuration once at five
-crossings that the specification's ranges allow, then the frontend and trip
-benches over 30 fixed seeds at slow_cold and the DAC error bench over 30
-seeds at typical, and writes ``build/corners/table.md``. Its configuration,
+crossings that the specification's ranges allow, then the frontend and
+offsets benches over 30 fixed seeds at slow_cold and fast_cold, the trip
+bench over 30 seeds at slow_cold and at the corner set in
+``benches/run_corners.py`` as the one whose nominal trip lies nearest a
+window edge (fast_cold until the trip bench prints its trip current), and
+the DAC error bench over 30 seeds at typical, and writes
+``build/corners/table.md``. Beside signoff's own rows, that table holds a
+seed table for each figure: mean, sigma, worst seed and the 3 sigma figure
+against its target, with the seeds off target. A seed that crashed or
+printed no figure fails its row. ``benches/mismatch_table.py`` turns
+``build/corners/seeds.csv`` into the datasheet's mismatch table. The whole
+run was not made on the design with the output offset loop. Its configuration,
 ``benches/crossings.toml``, adds the crossing corners to
 ``signoff/gulrx.toml``, so the core is simulated from its extraction.
 ``signoff sim`` marks its rows "on the schematic" because the kit's

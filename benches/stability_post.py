@@ -60,6 +60,16 @@ def agc_margin(path):
     return margin, crossover, capacitance
 
 
+def integrator_loop(folder, name, index, label):
+    """Print and return the margin and crossover of an integrator loop read at its node in one state."""
+    margin, crossover, capacitance = agc_margin(folder / f"{name}_{index}")
+    print(f"{name}_pm_deg_{index} = {margin:.2f}")
+    print(f"{name}_crossover_mhz_{index} = {crossover / 1e6:.3f}")
+    print(f"state {index}: {label} crossover {crossover / 1e6:.2f} MHz  margin {margin:.1f} deg  "
+          f"node {capacitance * 1e12:.2f} pF")
+    return margin, crossover
+
+
 def tian_margin(folder, side, index):
     """Crossover and phase margin of one shunt-feedback loop from its double injection."""
     voltage = read_wrdata(folder / f"tianv_{side}_{index}", ["tv_re", "tv_im"])
@@ -89,17 +99,9 @@ def figures(folder):
         print(f"state {index}: two-pole estimate f0 {natural / 1e9:.2f} GHz  Q {quality:.3f}  margin {estimate:.1f} deg")
         estimate_worst = estimate if estimate_worst is None else min(estimate_worst, estimate)
         if row["state_ua"] >= ONSET_UA:
-            margin, crossover, capacitance = agc_margin(folder / f"agc_{index}")
-            print(f"agc_pm_deg_{index} = {margin:.2f}")
-            print(f"agc_crossover_mhz_{index} = {crossover / 1e6:.3f}")
-            print(f"state {index}: AGC crossover {crossover / 1e6:.2f} MHz  margin {margin:.1f} deg  "
-                  f"node {capacitance * 1e12:.2f} pF")
+            margin, _ = integrator_loop(folder, "agc", index, "AGC")
             agc_worst = margin if agc_worst is None else min(agc_worst, margin)
-        margin, crossover, capacitance = agc_margin(folder / f"offset_{index}")
-        print(f"offset_pm_deg_{index} = {margin:.2f}")
-        print(f"offset_crossover_mhz_{index} = {crossover / 1e6:.3f}")
-        print(f"state {index}: offset loop crossover {crossover / 1e6:.2f} MHz  margin {margin:.1f} deg  "
-              f"node {capacitance * 1e12:.2f} pF")
+        margin, crossover = integrator_loop(folder, "offset", index, "offset loop")
         offset_worst = margin if offset_worst is None else min(offset_worst, margin)
         offset_fastest = crossover if offset_fastest is None else max(offset_fastest, crossover)
     print(f"tia_pm_deg = {tia_worst:.2f}")

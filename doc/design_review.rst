@@ -340,14 +340,14 @@ RS-4, PR-3 and PR-4 belong to later work and are not answered here.
        die at both levels.
      - Rows ``offset_dark_mismatch`` and ``offset_full_mismatch`` (30
        seeds at slow_cold and fast_cold, mean +- 3 sigma within +-7.5 mV):
-       @OFFSET_RESULT@. Frontend at fast_cold over 8 seeds: @SEEDS_RESULT@.
+       mean +- 3 sigma -4.53 to +4.49 mV in the dark and -4.49 to +4.48 mV at 600 uA DC, met (before the loop, -25.5 to +24.0 mV). Frontend at fast_cold over 8 seeds: eye 72.9 to 75.9 %, swing span 1.77 to 3.20 dB, one seed over 3 dB, which stays listed (``signoff sim`` on commit 9ef7426).
    * - RS-2
      - Slow_cold, 30 seeds, DAC toggling: AGC_ACT reads the wrong code in
        8 seeds. The trip current spreads by 54 uA (sigma) against a 34 uA
        half window.
      - serious
-     - @TRIP_FIX@
-     - @TRIP_RESULT@
+     - Not built yet. The trip path is unchanged in this design; the budget by device group and a rebuilt reference path are open work.
+     - ``trip`` rows met at every locked corner; over seeds the trip stays listed as ``trip_point`` with the figures of the earlier seeded runs.
    * - RS-5
      - The four-times detector and the 1.2 times integrator Gm were
        rejected on runs of a design that predates the raised VAGC floor.
@@ -355,14 +355,14 @@ RS-4, PR-3 and PR-4 belong to later work and are not answered here.
      - Both were run again on the present design at slow_cold and
        fast_cold (design notes, "Larger detector for offset" and
        "Integrator Gm rerun").
-     - @RS5_RESULT@
+     - Four-times detector on 331ca88: span 0.15 dB at slow_cold and 1.97 dB at fast_cold, so the span no longer rules it out, but the drop's sigma rose at slow_cold (3.62 to 4.18 mV) and it is not built. 1.2 times Gm: settling 380 ns at slow_cold, crossover 1.11 to 1.64 MHz at slow_hot, settling at slow_hot not run, not built.
    * - PR-1
      - Cutting only the detector and the comparator leaves the TIA to
        replica offset (2.2 mV sigma from MI1 and MI2) in the trip, about
        45 uA at 3 sigma against a 34 uA half window.
      - serious
      - The offset is a device group of the trip's error budget.
-     - @PR1_RESULT@
+     - Not built yet. The dark drop over 30 seeds, which is this offset, has a sigma of 2.1 to 2.2 mV (``offsets`` bench); ``trip_point`` stays listed.
    * - PR-2
      - An output-sensing correction is a feedback loop: proportional gain
        leaves the data's mean divided by 1 + G and moves the high-pass
@@ -373,8 +373,8 @@ RS-4, PR-3 and PR-4 belong to later work and are not answered here.
        20 MHz. The mean subtraction stays, so the loop carries only the
        offsets.
      - Rows ``offset_loop_stability`` and ``offset_loop_crossover`` in the
-       ``stability`` bench: @PR2_RESULT@. The transimpedance read at
-       10 MHz rose at fast_cold (@ZT_RESULT@), because the combined
+       ``stability`` bench: crossover 2.07 MHz (slow_hot) to 3.91 MHz (fast_cold), phase margin 69.6 deg or more, met at every locked corner. The transimpedance read at
+       10 MHz rose at fast_cold (68.64 to 69.48 dBOhm), because the combined
        high-pass response lifts slightly near 10 MHz.
    * - PR-5
      - Fixed seeds are redrawn when the netlist changes, and 3 sigma from
@@ -383,7 +383,7 @@ RS-4, PR-3 and PR-4 belong to later work and are not answered here.
      - serious
      - Each mismatch row is aimed at about three quarters of its limit and
        says so in its ``about``. Redraws are recorded.
-     - The output offset rows sit at @OFFSET_SHARE@ of their limit. The
+     - The output offset rows sit at about 60 % of their limit. The
        post-amplifier's new devices redrew every seed: the detector's
        drop at 600 uA DC moved from sigma 3.62 to 3.00 mV at slow_cold
        and from 2.65 to 2.28 mV at fast_cold with no change to the

@@ -131,8 +131,9 @@ simulated from its capacitance-only extraction and the other cells from
 their schematics, with estimated wire loads. The model, logic and flow rows
 are judged once, at typical. The supply rejection over mismatch gives the
 range over 30 fixed seeds at typical. The figures are from the
-``signoff run`` that ``.ci/run`` made in a fresh clone of commit 5ce51b6,
-which ended SIGNOFF PASS.
+``signoff run`` that ``.ci/run`` made in a fresh clone of commit 32d9257,
+stopped after its spec check, which met every row but the three held drop
+rows listed under Known limits.
 
 .. include:: electrical.rst
 
@@ -205,7 +206,7 @@ loop within the 600 ns run, and a clamp above its deepest state.
 The table gives the loop's crossover and phase margin over the AGC states
 from onset to 600 uA DC, from the ``stability`` bench (double injection at
 the integrator output, and at each input device for the TIA loops), in the
-``signoff run`` that ``.ci/run`` made in a fresh clone of commit 5ce51b6.
+``signoff run`` that ``.ci/run`` made in a fresh clone of commit 32d9257.
 
 .. include:: loop.rst
 

@@ -30,12 +30,16 @@ AGC without light.
 ## Results
 
 Every figure below is from the `signoff run signoff/gulrx.toml` that
-`.ci/run` made in a fresh clone of commit 5ce51b6 with an empty HOME,
+`.ci/run` made in a fresh clone of commit 32d9257 with an empty HOME,
 written out by `python3 benches/results_table.py` from that run's
-`spec/values.csv`. That run ended SIGNOFF PASS for both configurations and
-took 24.0 minutes on 8 cores (142.5 CPU minutes), over the 20 minutes that
-were aimed for before the model, sequencer and flow benches were added and
-within the 30 minutes that the specification aims at. The drawn core (both
+`spec/values.csv`. That run was stopped after its spec check, before the
+planted faults, so that the run on the next commit, which adds the held
+drop rows to `signoff/pending` and changes no circuit, could start; the
+spec check met 43 of 46 rows, and the three missed are those drop rows.
+Both runs shared the machine with other simulations, so their times say
+nothing of CI's own; the last timed CI run, on commit 5ce51b6, took 24.0
+minutes on 8 cores and 142.5 CPU minutes, and the offsets bench and the
+offset loop's states add about 12 CPU minutes to it (estimate). The drawn core (both
 TIAs, both shunt branches and the post-amplifier input pair) is simulated
 from its extracted layout, with capacitance only, and the other cells as
 schematics. The worst value over the corners typical, slow_hot, slow_cold
@@ -43,21 +47,21 @@ and fast_cold is given, with its corner. The datasheet gives every corner.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| transimpedance | at least 66 dBOhm | 68.64 dBOhm | fast_cold | extracted core, schematic rest |
-| bandwidth | at least 700 MHz | 838.9 MHz | slow_hot | extracted core, schematic rest |
-| bandwidth_stretch (stretch) | at least 900 MHz | 838.9 MHz | slow_hot | extracted core, schematic rest |
-| peaking | at most 2 dB | 1.66 dB | fast_cold | extracted core, schematic rest |
-| noise | at most 8 pA/rtHz | 6.059 pA/rtHz | slow_hot | extracted core, schematic rest |
-| noise_stretch (stretch) | at most 6 pA/rtHz | 6.059 pA/rtHz | slow_hot | extracted core, schematic rest |
-| swing_span | at most 3 dB | 1.9 dB | fast_cold | extracted core, schematic rest |
-| psrr | at least 20 dB | 20.97 dB | slow_cold | extracted core, schematic rest |
-| psrr_mismatch | at least 20 dB | 26.1 dB | typical sample 12 | extracted core, schematic rest |
-| power | at most 11 mW | 8.029 mW | typical | extracted core, schematic rest |
-| function_typical | at least 70 % | 81.13 % | typical | extracted core, schematic rest |
-| function_corners | at least 50 % | 78.13 % | fast_cold | extracted core, schematic rest |
-| tia_stability | at least 45 deg | 54.27 deg | fast_cold | extracted core, schematic rest |
-| agc_stability | at least 45 deg | 69.42 deg | typical | extracted core, schematic rest |
-| model_agreement | at most 1 dB | 0.1708 dB | slow_cold | model against extracted core, schematic rest |
+| transimpedance | at least 66 dBOhm | 69.48 dBOhm | fast_cold | extracted core, schematic rest |
+| bandwidth | at least 700 MHz | 839.6 MHz | slow_hot | extracted core, schematic rest |
+| bandwidth_stretch (stretch) | at least 900 MHz | 839.6 MHz | slow_hot | extracted core, schematic rest |
+| peaking | at most 2 dB | 1.48 dB | fast_cold | extracted core, schematic rest |
+| noise | at most 8 pA/rtHz | 6.071 pA/rtHz | slow_hot | extracted core, schematic rest |
+| noise_stretch (stretch) | at most 6 pA/rtHz | 6.071 pA/rtHz | slow_hot | extracted core, schematic rest |
+| swing_span | at most 3 dB | 1.88 dB | fast_cold | extracted core, schematic rest |
+| psrr | at least 20 dB | 21.93 dB | slow_cold | extracted core, schematic rest |
+| psrr_mismatch | at least 20 dB | 27.65 dB | typical sample 29 | extracted core, schematic rest |
+| power | at most 11 mW | 8.283 mW | typical | extracted core, schematic rest |
+| function_typical | at least 70 % | 80.81 % | typical | extracted core, schematic rest |
+| function_corners | at least 50 % | 75.83 % | fast_cold | extracted core, schematic rest |
+| tia_stability | at least 45 deg | 54.2 deg | fast_cold | extracted core, schematic rest |
+| agc_stability | at least 45 deg | 69.2 deg | typical | extracted core, schematic rest |
+| model_agreement | at most 1 dB | 0.4214 dB | fast_cold | model against extracted core, schematic rest |
 | logic_bench | at most 0  | 0  | typical | RTL and kit-cell netlist in Icarus, around the model |
 | logic_reset | at most 0  | 0  | typical | RTL and kit-cell netlist in Icarus |
 | flow_violations | at most 0  | 0  | typical | OpenROAD flow, routed sequencer |
@@ -69,21 +73,28 @@ and fast_cold is given, with its corner. The datasheet gives every corner.
 | input_peak_40u | at most 1.6 V | 0.7062 V | slow_cold | extracted core, schematic rest |
 | input_peak_1m2 | at most 1.6 V | 0.9726 V | slow_cold | extracted core, schematic rest |
 | shunt_gate_peak | at most 1.6 V | 1.39 V | slow_cold | extracted core, schematic rest |
-| agc_settling | at most 400 ns | 369.8 ns | slow_hot | extracted core, schematic rest |
+| agc_settling | at most 400 ns | 369.1 ns | slow_hot | extracted core, schematic rest |
 | rppd_noise_check | at least 0.9 and at most 1.1  | 1 to 1  | typical, slow_hot | extracted core, schematic rest |
 | cascode_headroom | at least 50 mV | 64.67 mV | slow_cold | extracted core, schematic rest |
 | bleed_headroom | at least 150 mV | 339.3 mV | slow_cold | extracted core, schematic rest |
-| tail_headroom | at least 100 mV | 127.1 mV | slow_cold | extracted core, schematic rest |
+| tail_headroom | at least 100 mV | 126.3 mV | slow_cold | extracted core, schematic rest |
 | clamp_headroom | at least 150 mV | 172.7 mV | fast_cold | extracted core, schematic rest |
 | input_peak_vddh_late | at most 1.6 V | 0.9728 V | slow_cold | extracted core, schematic rest |
 | input_peak_vdd_late | at most 1.6 V | 0.9748 V | slow_cold | extracted core, schematic rest |
 | trip_measures | at most 0  | 0  | typical | extracted core, schematic rest |
 | trip_low_at_code2 | at most 0  | 0  | typical | extracted core, schematic rest |
 | trip_high_at_code3 | at least 1  | 1  | typical | extracted core, schematic rest |
-| cascode_headroom_toggled | at least 50 mV | 65.95 mV | slow_cold | extracted core, schematic rest |
-| model_vagc | at most 20 mV | 5.762 mV | fast_cold | model against extracted core, schematic rest |
-| model_settling | at most 20 % | 5.69 % | fast_cold | model against extracted core, schematic rest |
-| model_vagc_test | at most 20 mV | 4.984 mV | slow_hot | model against extracted core, schematic rest |
+| cascode_headroom_toggled | at least 50 mV | 65.98 mV | slow_cold | extracted core, schematic rest |
+| model_vagc | at most 20 mV | 5.752 mV | fast_cold | model against extracted core, schematic rest |
+| model_settling | at most 20 % | 4.95 % | typical | model against extracted core, schematic rest |
+| model_vagc_test | at most 20 mV | 4.965 mV | slow_hot | model against extracted core, schematic rest |
+| offset_loop_stability | at least 45 deg | 69.56 deg | fast_cold | extracted core, schematic rest |
+| offset_loop_crossover | at most 5.3 MHz | 3.906 MHz | fast_cold | extracted core, schematic rest |
+| offset_dark_mismatch | at least -7.5 and at most 7.5 mV | -4.531 to 4.49 mV | slow_cold, 3sigma of 30 samples, fast_cold, 3sigma of 30 samples | extracted core, schematic rest |
+| offset_full_mismatch | at least -7.5 and at most 7.5 mV | -4.49 to 4.475 mV | slow_cold, 3sigma of 30 samples, fast_cold, 3sigma of 30 samples | extracted core, schematic rest |
+| drop_mismatch_fast_cold | at least 14.7 and at most 29.3 mV | 18.99 to 32.64 mV | fast_cold, 3sigma of 30 samples, fast_cold, 3sigma of 30 samples | extracted core, schematic rest |
+| drop_mismatch_slow_cold | at least 21.7 and at most 43.2 mV | 21.06 to 39.06 mV | slow_cold, 3sigma of 30 samples, slow_cold, 3sigma of 30 samples | extracted core, schematic rest |
+| drop_20u_mismatch_slow_cold | at least 18.2 and at most 36.2 mV | 16.02 to 36.48 mV | slow_cold, 3sigma of 30 samples, slow_cold, 3sigma of 30 samples | extracted core, schematic rest |
 
 The rows after `flow_hold` are the project's own: regulation of every AGC
 state, the input and gate limits, the settling target, the known answer for

@@ -36,10 +36,13 @@ written out by `python3 benches/results_table.py` from that run's
 planted faults, so that the run on the next commit, which adds the held
 drop rows to `signoff/pending` and changes no circuit, could start; the
 spec check met 43 of 46 rows, and the three missed are those drop rows.
-Both runs shared the machine with other simulations, so their times say
-nothing of CI's own; the last timed CI run, on commit 5ce51b6, took 24.0
-minutes on 8 cores and 142.5 CPU minutes, and the offsets bench and the
-offset loop's states add about 12 CPU minutes to it (estimate). The drawn core (both
+Both runs shared the machine with other simulations. The run on 43c17ab
+ended SIGNOFF PASS core and SIGNOFF OPEN gulrx with the three planted
+faults caught, in 51.2 minutes and 217.6 CPU minutes, against 24.0 minutes
+and 142.5 CPU minutes for the last CI run on commit 5ce51b6. That is over
+the 180 CPU minutes aimed for; how much of it the shared machine added was
+not measured, and the frontend bench, which now runs its two levels one
+after the other, is the first place to look. The drawn core (both
 TIAs, both shunt branches and the post-amplifier input pair) is simulated
 from its extracted layout, with capacitance only, and the other cells as
 schematics. The worst value over the corners typical, slow_hot, slow_cold

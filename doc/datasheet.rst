@@ -342,8 +342,10 @@ IREF
    detector threshold with it.
 
 Photodiode
-   Connect the anode to IN and the cathode to a quiet bias (the benches use
-   VDD).
+   Connect the anode to IN and the cathode to a bias that carries none of
+   the VDD ripple, such as a filtered supply. The benches hold the cathode
+   on a quiet source at the VDD voltage. With the cathode on VDD, the supply
+   rejection fails its 20 dB row.
    The design assumes 0.3 pF of diode and 100 fF of pad. The replica carries
    0.4 pF on its input to match them, so a diode of a very different
    capacitance costs supply rejection and peaking. A limiter from IN into

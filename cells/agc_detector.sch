@@ -193,6 +193,10 @@ N 6400 -620 6400 -670 {lab=VC}
 N 6400 -670 6340 -670 {lab=VC}
 N 6340 -620 6260 -620 {lab=VSS}
 N 6340 -590 6340 -570 {lab=VLEV}
+N 2480 -900 2480 -780 {lab=VDD}
+N 2480 -720 2480 -600 {lab=KG}
+N 2480 -600 2620 -600 {lab=KG}
+N 2480 -600 2480 -570 {lab=KG}
 N 5900 -520 6580 -520 {lab=VCG}
 N 6620 -520 6620 -550 {lab=VAGC}
 N 6620 -550 6620 -600 {lab=VAGC}
@@ -261,12 +265,20 @@ C {lab_pin.sym} 2800 -660 0 0 {name=l10 lab=VSS}
 T {mirror gate} 2820 -650 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2660 -660 0 0 {name=l11 lab=K1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2640 -600 0 0 {name=MK1 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 -600 0 0 {name=l12 lab=VDD}
 C {lab_pin.sym} 2740 -600 0 1 {name=l13 lab=VSS}
 T {keeps VDDH off the
 thin-oxide pair} 2560 -650 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2960 -600 0 1 {name=MK2 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2980 -600 0 1 {name=l14 lab=VDD}
+C {lab_pin.sym} 2980 -600 0 1 {name=l14 lab=KG}
+C {sg13g2_pr/rppd.sym} 2480 -750 0 0 {name=RKG w=0.5u l=38.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {20 kOhm and CKG hold the
+cascode gates at VDD for DC
+and 22 dB under the VDD
+ripple at 100 MHz} 2460 -790 0 1 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2480 -540 0 0 {name=CKG model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 2480 -510 0 0 {name=l46 lab=VSS}
+T {1 pF, 20 ns} 2460 -550 0 1 0.2 0.2 {}
+C {lab_wire.sym} 2540 -600 0 0 {name=l47 lab=KG}
 C {lab_pin.sym} 2860 -600 0 0 {name=l15 lab=VSS}
 T {matched to MK1} 3040 -590 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2660 -470 0 0 {name=l16 lab=C1}

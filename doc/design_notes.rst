@@ -440,10 +440,16 @@ The supply rejection at full AGC is limited by the bleed sources. VDD ripple
 across their source-drain voltage drives the same current into TIA_OUT and
 REP_OUT, and with 600 uA in the shunt FET its gate-source voltage follows
 TIA_OUT, so the main TIA's output impedance at 100 MHz is about half the
-replica's. Splitting the supplies of a slow_cold run at 600 uA DC showed VBP
-and the bleed sources' VDD each giving about -7 dB alone, cancelling to
--21 dB together. These were simulated (schematic, slow_cold, 600 uA DC) and
-not kept:
+replica's. With the VDD pin of each block on a source of its own (extracted core,
+slow_cold, 600 uA DC), the bias block's VDD, through VBP, and the core's
+VDD each give about -7 dB alone and leave 0.065 V/V (-24 dB) together, and the post-amplifier's own VDD adds
+0.011 V/V whose sign follows the mismatch of the output offset loop: its
+correction pair carries the VDD ripple as common mode on both gates, and a
+pair unbalanced by the offset it corrects turns part of it into a
+difference. That part is the spread of the supply rejection over seeds,
+sigma 2.9 dB at slow_cold in the 30-seed run of the ``psrr`` bench on the
+present design (22.38 dB at the worst seed). These were simulated
+(schematic, slow_cold, 600 uA DC) and not kept:
 
 - VBP decoupling to VDD doubled to 6 pF: +0.7 dB, but the slower bias start
   put settling at slow_hot at 420 ns.
@@ -1121,6 +1127,19 @@ Frontend seeds compared two dies
    the stimulus, so a seed draws the same die at both levels, and the same
    die as the ``offsets`` bench (the dark drop and output offset of seed 3
    at fast_cold agree to every printed digit in all three).
+
+Detector cascodes gated from VDD
+   The supply rejection over 30 seeds at 600 uA DC and slow_cold missed
+   its 20 dB row at two seeds (19.46 dB at the worst), with 21.93 dB at
+   the nominal die. The detector OTA's output cascodes MK1 and MK2 had
+   their gates on VDD, so their sources followed the VDD ripple, and the
+   gate-drain capacitance of the input device MP2 coupled it onto LPT:
+   1.2 % of the ripple there, against 0.05 % on LPR. The mean-subtraction
+   pair turned the difference into 0.024 V/V at the output, in phase with
+   the bias block and core's residue. The cascode gates now come from VDD
+   through 20 kOhm and 1 pF (RKG, CKG), the same DC voltage and 22 dB less
+   ripple at 100 MHz. The nominal rejection at slow_cold rose to 25.48 dB
+   and the worst of 30 seeds at each locked corner is 22.38 dB.
 
 Threshold re-centred at 27 mV
    The mission threshold was lowered from 30 to 27 mV (threshold sinks

@@ -388,3 +388,21 @@ RS-4, PR-3 and PR-4 belong to later work and are not answered here.
        drop at 600 uA DC moved from sigma 3.62 to 3.00 mV at slow_cold
        and from 2.65 to 2.28 mV at fast_cold with no change to the
        detector.
+
+Faults found at further corners and seeds
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, present result
+   * - PS-1
+     - Slow_cold, 30 seeds, 600 uA DC: supply rejection 19.46 dB.
+     - minor
+     - Detector cascode gates filtered from VDD (RKG, CKG).
+     - ``psrr_mismatch`` at every locked corner: 22.38 dB at the worst seed, met.

@@ -316,21 +316,22 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 4160 -760 0 0 {name=MH1 l=1u w=4u ng=1 m=1 model=
 C {lab_pin.sym} 4140 -760 0 0 {name=l27 lab=IBH}
 T {5 uA into the
 follower copy} 4290 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4160 -660 0 0 {name=MFR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4160 -660 0 0 {name=MFR l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4260 -660 0 1 {name=l28 lab=VSS}
-T {diode matched to MFL
-at a quarter of its current} 4330 -680 0 0 0.2 0.2 {}
+T {diode at a quarter of MFL's
+dark density: the floor sits
+a PTAT 40-55 mV under FX} 4330 -680 0 0 0.2 0.2 {}
 C {lab_wire.sym} 4180 -500 0 0 {name=l29 lab=FX}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4580 -760 0 0 {name=MHA l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4560 -760 0 0 {name=l30 lab=IBH}
 T {10 uA into the
 turn-on copy} 4710 -790 0 0 0.2 0.2 {}
 C {lab_wire.sym} 4760 -710 0 0 {name=l31 lab=VON}
-C {sg13g2_pr/rppd.sym} 4600 -610 0 0 {name=RSH w=0.5u l=57u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {30 kOhm at 5 uA holds the
-mission floor 0.15 V below
-turn-on, close enough for
-40 uA p-p to settle} 4720 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4600 -610 0 0 {name=RSH w=0.5u l=37.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {19 kOhm at 5 uA: with MFR,
+the mission floor sits 0.11
+to 0.19 V under turn-on at
+every corner} 4720 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5060 -640 0 1 {name=MCP l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4960 -640 0 0 {name=l32 lab=VSS}
 C {lab_pin.sym} 5040 -590 0 1 {name=l33 lab=VLEV}
@@ -339,7 +340,7 @@ the turn-on density} 5140 -670 0 0 0.2 0.2 {}
 C {lab_wire.sym} 4820 -540 0 0 {name=l34 lab=FT}
 C {sg13g2_pr/rppd.sym} 4600 -470 0 0 {name=RST w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {adds 20 kOhm in test mode,
-a 0.25 V gap that clears
+0.1 V more gap, which clears
 VAGC at code 2 with the
 DAC toggling} 4720 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5380 -470 0 1 {name=MFS l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -130,7 +130,7 @@ receiver. "extracted core, schematic rest" means that the drawn core was
 simulated from its capacitance-only extraction and the other cells from
 their schematics, with estimated wire loads. The model, logic and flow rows
 are judged once, at typical. The supply rejection over mismatch gives the
-range over 30 fixed seeds at typical. The figures are from the
+range over 30 fixed seeds at each locked corner. The figures are from the
 ``signoff run`` that ``.ci/run`` made in a fresh clone of commit 32d9257,
 stopped after its spec check, which met every row but the three held drop
 rows listed under Known limits.
@@ -200,8 +200,9 @@ The integrator is a degenerated OTA with a Gm near 95 uS into 2.4 pF,
 running on VDDH with HV cascodes, because the shunt FET's gate needs more
 than VDD at 1.14 V. A plain RC of 100 ns was tried first and put the loop
 crossover at 0.2 to 0.6 MHz, too slow for settling within 400 ns. VAGC has a
-floor 0.15 V under the shunt FET's turn-on, so that weak light engages the
-loop within the 600 ns run, and a clamp above its deepest state.
+floor 0.11 to 0.19 V under the shunt FET's turn-on, deeper at 85 C, so
+that the FET stays off in the dark and weak light still engages the loop
+within the 600 ns run, and a clamp above its deepest state.
 
 The table gives the loop's crossover and phase margin over the AGC states
 from onset to 600 uA DC, from the ``stability`` bench (double injection at

@@ -49,10 +49,12 @@ Sizing summary
      - loop crossover 1 to 2.4 MHz over corners and levels, with settling
        under 400 ns
    * - VAGC floor
-     - 30 kOhm rppd at 5 uA under a copy of the shunt FET at turn-on, and
-       20 kOhm more in test mode
-     - 0.15 V under turn-on at every corner, so 40 uA p-p settles within
-       the run, and 0.25 V in test mode
+     - 19 kOhm rppd at 5 uA under a copy of the shunt FET at turn-on, a
+       follower whose reference diode runs at a quarter of the follower's
+       dark density, and 20 kOhm more in test mode
+     - 0.11 to 0.19 V under turn-on over twelve corners, PTAT in part, so
+       that the shunt FET stays off in the dark at 85 C and 40 uA p-p still
+       settles within the run at -20 C
 
 Headroom
 --------
@@ -471,7 +473,7 @@ costs supply rejection one for one.
 Corners and crossings
 ---------------------
 
-``make corners`` runs every bench of the models configuration once at five
+``make corners`` runs every bench of the models configuration once at eight
 crossings that the specification's ranges allow, then the frontend and
 offsets benches over 30 fixed seeds at slow_cold and fast_cold, the trip
 bench over 30 seeds at slow_cold and at the corner set in
@@ -490,9 +492,41 @@ run was not made on the design with the output offset loop. Its configuration,
 inverter and tie cells stay schematics, and the netlist of each run holds
 the extracted core.
 
-It was run with ``make corners JOBS=8`` on commit 0381156, alone on the
-machine's 8 cores until its trip seeds, which shared it with a sign-off
-run. The crossings took 35 minutes. The runner was stopped during the trip
+Three crossings at 85 C were added after the swing span missed there (see
+"Floor follower at the wrong density" under Design failures): ff with bcs
+passives at 1.32 V and at 1.14 V, and tt at 1.32 V. The frontend bench
+alone, run with ``signoff sim benches/crossings.toml frontend`` on the
+design of commit f7c304d (extracted core), gives these swing spans:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Span (dB, at most 3)
+     - Before the floor follower's fix
+   * - typical, slow_hot, slow_cold, fast_cold
+     - 0.18, 0.10, 1.10, 0.60
+     - 1.21, 1.49, 0.13, 1.88
+   * - ff, bcs, 85 C, 1.32 V and 1.14 V
+     - 1.94, 1.58
+     - 5.02, 3.81
+   * - tt, 85 C, 1.32 V
+     - 1.04
+     - 3.01
+   * - ss, bcs, -20 C and 85 C, 1.14 V
+     - 0.21, 0.48
+     - 1.39, 2.33 (on 0381156)
+   * - ff, wcs, 85 C, 1.14 V; sf, 85 C; fs, -20 C
+     - 1.07, 0.65, 0.14
+     - 2.40, 1.88, 0.81 (on 0381156)
+
+The other benches were not run at the three new crossings. Over 10 seeds
+at slow_cold the span runs from 0.82 to 1.59 dB and the eye from 78.7 to
+82.7 % (same design and command, ``--samples 10``).
+
+The rest of this section is from ``make corners JOBS=8`` on commit
+0381156, which ran alone on the machine's 8 cores until its trip seeds and
+then shared it with a sign-off run. The crossings took 35 minutes. The runner was stopped during the trip
 seeds, so it wrote no ``table.md``, and the figures below were read from
 each run's own table. The table gives the worst figure of each bench
 against its row. The seeded runs follow it.
@@ -1127,6 +1161,30 @@ Frontend seeds compared two dies
    the stimulus, so a seed draws the same die at both levels, and the same
    die as the ``offsets`` bench (the dark drop and output offset of seed 3
    at fast_cold agree to every printed digit in all three).
+
+Floor follower at the wrong density
+   The swing span missed 3 dB with ff transistors and bcs passives at
+   85 C: 5.02 dB at 1.32 V and 3.81 dB at 1.14 V, and 3.01 dB at tt,
+   1.32 V, 85 C (frontend bench, extracted core). None of the locked
+   corners or earlier crossings ran fast or typical transistors at 85 C.
+   The floor follower MFL carries only the OTA's sink current in the dark,
+   0.9 to 2.2 uA in 8 um, while its reference diode MFR carried 5 uA in
+   2 um, 11 to 20 times that density. VAGC therefore sat 62 to 123 mV above
+   FX, most with hot and fast transistors, and ate the gap that RSH sets
+   under the turn-on copy. At ff, bcs, 1.32 V, 85 C the shunt FET sat
+   12 mV under its turn-on density in the dark, with 174 uS across Rf
+   (idle transimpedance 66.28 dBOhm at 50 MHz against 70.22 at typical),
+   and at 20 uA DC the held drop was 15.4 mV against a 27.6 mV threshold,
+   so the 40 uA p-p swing was compressed far under the 1.2 mA p-p swing.
+   The DC states of the schematic at twelve corners gave these figures;
+   the threshold's level copy does follow the FET, since the turn-on copy
+   MCP is itself a shunt-FET copy. MFR is now 80 um, a quarter of MFL's
+   dark density, so the follower's step lowers the floor by a PTAT 40 to
+   55 mV, and RSH is 19 kOhm instead of 30 kOhm. The floor sits 0.11 to
+   0.19 V under turn-on over the twelve corners instead of 0.01 to
+   0.14 V. MFR at 20 um with RSH kept gave about the same spans at the hot
+   corners, but 1.59 dB at slow_cold, where the 40 uA p-p swing now lies
+   over the 1.2 mA p-p swing, against 1.10 dB with the chosen sizes.
 
 Detector cascodes gated from VDD
    The supply rejection over 30 seeds at 600 uA DC and slow_cold missed

@@ -406,3 +406,8 @@ Faults found at further corners and seeds
      - minor
      - Detector cascode gates filtered from VDD (RKG, CKG).
      - ``psrr_mismatch`` at every locked corner: 22.38 dB at the worst seed, met.
+   * - FH-1
+     - Ff, bcs, 1.32 V, 85 C: span 5.02 dB; floor follower reference at 11 to 20 times its density.
+     - serious
+     - Reference at a quarter of that density; RSH 19 kOhm.
+     - ``make corners`` crossings: 1.94 dB there, met.

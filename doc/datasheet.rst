@@ -152,10 +152,12 @@ the detector and is not yet inside the span budget that its rows assume
 
 .. include:: mismatch.rst
 
-The frontend bench over 8 fixed seeds at fast_cold, each seed one die at
-both levels (``signoff sim`` on commit 9ef7426, extracted core), gave an
-eye about 0 V of 72.9 to 75.9 % and a swing span of 1.77 to 3.20 dB, with
-the mean output level between 0.2 and 3.7 mV. The 30-seed runs of
+The frontend bench, each seed one die at both levels (``signoff sim
+benches/crossings.toml frontend`` on the design of commit f7c304d,
+extracted core), gave a swing span of 0.48 to 1.12 dB and an eye about
+0 V of 71.5 to 76.3 % over 8 seeds at fast_cold, and a span of 0.82 to
+1.59 dB and an eye of 78.7 to 82.7 % over 10 seeds at slow_cold, with the
+mean output level between -3.4 and +3.8 mV. The 30-seed runs of
 ``make corners`` were not made on this design.
 
 Typical curves
@@ -370,10 +372,11 @@ These are listed in ``signoff/pending`` and are not met.
   but over seeds at slow_cold 9 of 23 read code 2 or code 3 wrongly, and at the crossing of fs transistors at -20 C and 1.32 V
   AGC_ACT stays low at code 3. A good die can therefore fail the test-mode
   signature.
-- The swing span over mismatch. Over 8 seeds at fast_cold, each one die at
-  both levels, one seed has a span of 3.20 dB against 3 dB.
+- The swing span over mismatch has been run over 8 seeds at fast_cold and
+  10 at slow_cold (1.59 dB at worst), not over the 30 seeds of
+  ``make corners``.
 - The drop that the AGC holds over 30 seeds at slow_cold and fast_cold
-  spreads by 2.3 to 3.4 mV (one sigma), wider than the span budget of its
+  spreads by 2.2 to 3.4 mV (one sigma), wider than the span budget of its
   rows, which assume that the 40 uA p-p swing does not follow it.
 - Cascode headroom in test mode at the crossing of ff transistors with wcs
   resistors at 85 C and 1.14 V: 33 mV over Vdsat against 50 mV, in the on

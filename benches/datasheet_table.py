@@ -14,7 +14,7 @@ CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
 
 
 def cell(records):
-    """Return the figure of one corner, or the range over the mismatch samples."""
+    """Return the figure of one corner, or the range over the mismatch samples (mean +- 3 sigma for a 3sigma row)."""
     values = [float(record["value"]) for record in records if record["value"] not in ("", None)]
     if not values:
         return ""
@@ -36,7 +36,8 @@ def main():
     values, sources = {}, {}
     with open(pathlib.Path(arguments.run_folder) / "values.csv") as handle:
         for record in csv.DictReader(handle):
-            corner = "typical" if record["where"].startswith("typical sample") else record["where"]
+            # A seeded figure's place reads "slow_cold sample 27" or "slow_cold, 3sigma of 30 samples"
+            corner = record["where"].split()[0].rstrip(",")
             values.setdefault(record["row"], {}).setdefault(corner, []).append(record)
             sources[record["row"]] = source_of(record, label)
 

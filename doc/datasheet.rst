@@ -111,7 +111,7 @@ Supplies and bias
      - C
    * - Power from VDD and VDDH at AGC idle
      -
-     - 8.03
+     - 8.28
      - 11 (limit)
      - mW
 
@@ -130,10 +130,12 @@ receiver. "extracted core, schematic rest" means that the drawn core was
 simulated from its capacitance-only extraction and the other cells from
 their schematics, with estimated wire loads. The model, logic and flow rows
 are judged once, at typical. The supply rejection over mismatch gives the
-range over 30 fixed seeds at each locked corner. The figures are from the
-``signoff run`` that ``.ci/run`` made in a fresh clone of commit 32d9257,
-stopped after its spec check, which met every row but the three held drop
-rows listed under Known limits.
+range over 30 fixed seeds at each locked corner, and the offset and drop
+rows over mismatch give mean +- 3 sigma over 30 seeds at the corners they
+run at. The figures are from the
+``signoff run`` that ``.ci/run`` made in a fresh clone of commit 9489cc4,
+which met every row but the three held drop rows listed under Known
+limits.
 
 .. include:: electrical.rst
 
@@ -209,7 +211,7 @@ within the 600 ns run, and a clamp above its deepest state.
 The table gives the loop's crossover and phase margin over the AGC states
 from onset to 600 uA DC, from the ``stability`` bench (double injection at
 the integrator output, and at each input device for the TIA loops), in the
-``signoff run`` that ``.ci/run`` made in a fresh clone of commit 32d9257.
+``signoff run`` that ``.ci/run`` made in a fresh clone of commit 9489cc4.
 
 .. include:: loop.rst
 
@@ -382,5 +384,5 @@ These are listed in ``signoff/pending`` and are not met.
   resistors at 85 C and 1.14 V: 33 mV over Vdsat against 50 mV, in the on
   half of code 3.
 - The AGC loop crossover falls under the 1.5 to 3 MHz band aimed for in
-  part of the states at the slow corners, to 0.94 MHz at slow_hot. Phase
+  part of the states at the slow corners, to 0.93 MHz at slow_hot. Phase
   margin and settling are met.

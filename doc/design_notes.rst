@@ -109,40 +109,40 @@ DI1, because the extracted core's devices are renumbered.
      - 604
    * - post-amplifier tail, dark
      - mV
-     - 155
-     - 160
-     - 138
-     - 155
+     - 153
+     - 159
+     - 137
+     - 153
    * - post-amplifier tail, 600 uA DC
      - mV
-     - 144
-     - 150
+     - 143
+     - 148
      - 127
-     - 145
+     - 144
    * - VAGC in the dark (floor)
      - V
-     - 0.844
-     - 0.864
-     - 0.933
-     - 0.849
+     - 0.865
+     - 0.893
+     - 0.994
+     - 0.859
    * - VAGC at 600 uA DC
      - V
      - 1.246
      - 1.296
-     - 1.384
+     - 1.383
      - 1.196
    * - VAGC clamp over VAGC at 600 uA DC
      - mV
-     - 184
+     - 183
      - 193
-     - 179
+     - 178
      - 173
    * - VLEV against the replica output
      - mV
-     - 13.6
-     - 11.3
-     - 10.9
-     - 13.2
+     - 13.0
+     - 10.7
+     - 10.2
+     - 12.7
 
 The tightest margins are the input device at 600 uA DC and slow_cold, 15 mV
 over its 50 mV limit, and the VAGC clamp at fast_cold, 23 mV over its 150 mV
@@ -449,8 +449,8 @@ VDD each give about -7 dB alone and leave 0.065 V/V (-24 dB) together, and the p
 correction pair carries the VDD ripple as common mode on both gates, and a
 pair unbalanced by the offset it corrects turns part of it into a
 difference. That part is the spread of the supply rejection over seeds,
-sigma 2.9 dB at slow_cold in the 30-seed run of the ``psrr`` bench on the
-present design (22.38 dB at the worst seed). These were simulated
+sigma 2.1 dB at slow_cold over the 30 seeds of the ``psrr`` bench in the CI
+run on 9489cc4 (22.46 dB at the worst seed). These were simulated
 (schematic, slow_cold, 600 uA DC) and not kept:
 
 - VBP decoupling to VDD doubled to 6 pF: +0.7 dB, but the slower bias start
@@ -1197,7 +1197,9 @@ Detector cascodes gated from VDD
    the bias block and core's residue. The cascode gates now come from VDD
    through 20 kOhm and 1 pF (RKG, CKG), the same DC voltage and 22 dB less
    ripple at 100 MHz. The nominal rejection at slow_cold rose to 25.48 dB
-   and the worst of 30 seeds at each locked corner is 22.38 dB.
+   and the worst of 30 seeds over the locked corners to 22.38 dB
+   (``signoff sim`` of ``psrr`` on 8464ac4; 25.56 and 22.46 dB in the CI
+   run on 9489cc4, after the floor follower's fix redrew the seeds).
 
 Threshold re-centred at 27 mV
    The mission threshold was lowered from 30 to 27 mV (threshold sinks

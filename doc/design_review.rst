@@ -405,7 +405,7 @@ Faults found at further corners and seeds
      - Slow_cold, 30 seeds, 600 uA DC: supply rejection 19.46 dB.
      - minor
      - Detector cascode gates filtered from VDD (RKG, CKG).
-     - ``psrr_mismatch`` at every locked corner: 22.38 dB at the worst seed, met.
+     - ``psrr_mismatch`` at every locked corner: 22.46 dB at the worst seed, met.
    * - FH-1
      - Ff, bcs, 1.32 V, 85 C: span 5.02 dB; floor follower reference at 11 to 20 times its density.
      - serious

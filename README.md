@@ -30,41 +30,36 @@ AGC without light.
 ## Results
 
 Every figure below is from the `signoff run signoff/gulrx.toml` that
-`.ci/run` made in a fresh clone of commit 32d9257 with an empty HOME,
+`.ci/run` made in a fresh clone of commit 9489cc4 with an empty HOME,
 written out by `python3 benches/results_table.py` from that run's
-`spec/values.csv`. That run was stopped after its spec check, before the
-planted faults, so that the run on the next commit, which adds the held
-drop rows to `signoff/pending` and changes no circuit, could start; the
-spec check met 43 of 46 rows, and the three missed are those drop rows.
-Both runs shared the machine with other simulations. The run on 43c17ab
-ended SIGNOFF PASS core and SIGNOFF OPEN gulrx with the three planted
-faults caught, in 51.2 minutes and 217.6 CPU minutes, against 24.0 minutes
-and 142.5 CPU minutes for the last CI run on commit 5ce51b6. That is over
-the 180 CPU minutes aimed for; how much of it the shared machine added was
-not measured, and the frontend bench, which now runs its two levels one
-after the other, is the first place to look. The drawn core (both
-TIAs, both shunt branches and the post-amplifier input pair) is simulated
-from its extracted layout, with capacitance only, and the other cells as
-schematics. The worst value over the corners typical, slow_hot, slow_cold
-and fast_cold is given, with its corner. The datasheet gives every corner.
+`spec/values.csv`. The run ended SIGNOFF PASS core and SIGNOFF OPEN gulrx:
+43 of 46 rows met, the three missed being the held drop rows in
+`signoff/pending`, and the three planted faults caught. The whole `.ci/run`
+took 16.7 minutes and 104.5 CPU minutes (user and system time) on 8 cores,
+alone on the machine; on 2 cores that would be near an hour, an estimate
+from the CPU time that was not run. The drawn core (both TIAs, both shunt branches and
+the post-amplifier input pair) is simulated from its extracted layout, with
+capacitance only, and the other cells as schematics. The worst value over
+the corners typical, slow_hot, slow_cold and fast_cold is given, with its
+corner. The datasheet gives every corner.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| transimpedance | at least 66 dBOhm | 69.48 dBOhm | fast_cold | extracted core, schematic rest |
-| bandwidth | at least 700 MHz | 839.6 MHz | slow_hot | extracted core, schematic rest |
-| bandwidth_stretch (stretch) | at least 900 MHz | 839.6 MHz | slow_hot | extracted core, schematic rest |
-| peaking | at most 2 dB | 1.48 dB | fast_cold | extracted core, schematic rest |
-| noise | at most 8 pA/rtHz | 6.071 pA/rtHz | slow_hot | extracted core, schematic rest |
-| noise_stretch (stretch) | at most 6 pA/rtHz | 6.071 pA/rtHz | slow_hot | extracted core, schematic rest |
-| swing_span | at most 3 dB | 1.88 dB | fast_cold | extracted core, schematic rest |
-| psrr | at least 20 dB | 21.93 dB | slow_cold | extracted core, schematic rest |
-| psrr_mismatch | at least 20 dB | 27.65 dB | typical sample 29 | extracted core, schematic rest |
+| transimpedance | at least 66 dBOhm | 69.92 dBOhm | fast_cold | extracted core, schematic rest |
+| bandwidth | at least 700 MHz | 833 MHz | slow_hot | extracted core, schematic rest |
+| bandwidth_stretch (stretch) | at least 900 MHz | 833 MHz | slow_hot | extracted core, schematic rest |
+| peaking | at most 2 dB | 1.496 dB | fast_cold | extracted core, schematic rest |
+| noise | at most 8 pA/rtHz | 6.032 pA/rtHz | slow_hot | extracted core, schematic rest |
+| noise_stretch (stretch) | at most 6 pA/rtHz | 6.032 pA/rtHz | slow_hot | extracted core, schematic rest |
+| swing_span | at most 3 dB | 1.104 dB | slow_cold | extracted core, schematic rest |
+| psrr | at least 20 dB | 25.56 dB | slow_cold | extracted core, schematic rest |
+| psrr_mismatch | at least 20 dB | 22.46 dB | slow_cold sample 27 | extracted core, schematic rest |
 | power | at most 11 mW | 8.283 mW | typical | extracted core, schematic rest |
-| function_typical | at least 70 % | 80.81 % | typical | extracted core, schematic rest |
-| function_corners | at least 50 % | 75.83 % | fast_cold | extracted core, schematic rest |
-| tia_stability | at least 45 deg | 54.2 deg | fast_cold | extracted core, schematic rest |
+| function_typical | at least 70 % | 81.22 % | typical | extracted core, schematic rest |
+| function_corners | at least 50 % | 75.78 % | fast_cold | extracted core, schematic rest |
+| tia_stability | at least 45 deg | 54.08 deg | fast_cold | extracted core, schematic rest |
 | agc_stability | at least 45 deg | 69.2 deg | typical | extracted core, schematic rest |
-| model_agreement | at most 1 dB | 0.4214 dB | fast_cold | model against extracted core, schematic rest |
+| model_agreement | at most 1 dB | 0.309 dB | fast_cold | model against extracted core, schematic rest |
 | logic_bench | at most 0  | 0  | typical | RTL and kit-cell netlist in Icarus, around the model |
 | logic_reset | at most 0  | 0  | typical | RTL and kit-cell netlist in Icarus |
 | flow_violations | at most 0  | 0  | typical | OpenROAD flow, routed sequencer |
@@ -73,31 +68,31 @@ and fast_cold is given, with its corner. The datasheet gives every corner.
 | peaking_regulation | at most 0  | 0  | typical | extracted core, schematic rest |
 | psrr_regulation | at most 0  | 0  | typical | extracted core, schematic rest |
 | stability_regulation | at most 0  | 0  | typical | extracted core, schematic rest |
-| input_peak_40u | at most 1.6 V | 0.7062 V | slow_cold | extracted core, schematic rest |
+| input_peak_40u | at most 1.6 V | 0.7063 V | slow_cold | extracted core, schematic rest |
 | input_peak_1m2 | at most 1.6 V | 0.9726 V | slow_cold | extracted core, schematic rest |
-| shunt_gate_peak | at most 1.6 V | 1.39 V | slow_cold | extracted core, schematic rest |
+| shunt_gate_peak | at most 1.6 V | 1.393 V | slow_cold | extracted core, schematic rest |
 | agc_settling | at most 400 ns | 369.1 ns | slow_hot | extracted core, schematic rest |
 | rppd_noise_check | at least 0.9 and at most 1.1  | 1 to 1  | typical, slow_hot | extracted core, schematic rest |
-| cascode_headroom | at least 50 mV | 64.67 mV | slow_cold | extracted core, schematic rest |
-| bleed_headroom | at least 150 mV | 339.3 mV | slow_cold | extracted core, schematic rest |
-| tail_headroom | at least 100 mV | 126.3 mV | slow_cold | extracted core, schematic rest |
-| clamp_headroom | at least 150 mV | 172.7 mV | fast_cold | extracted core, schematic rest |
+| cascode_headroom | at least 50 mV | 64.77 mV | slow_cold | extracted core, schematic rest |
+| bleed_headroom | at least 150 mV | 338.6 mV | slow_cold | extracted core, schematic rest |
+| tail_headroom | at least 100 mV | 126.5 mV | slow_cold | extracted core, schematic rest |
+| clamp_headroom | at least 150 mV | 172.5 mV | fast_cold | extracted core, schematic rest |
 | input_peak_vddh_late | at most 1.6 V | 0.9728 V | slow_cold | extracted core, schematic rest |
 | input_peak_vdd_late | at most 1.6 V | 0.9748 V | slow_cold | extracted core, schematic rest |
 | trip_measures | at most 0  | 0  | typical | extracted core, schematic rest |
 | trip_low_at_code2 | at most 0  | 0  | typical | extracted core, schematic rest |
 | trip_high_at_code3 | at least 1  | 1  | typical | extracted core, schematic rest |
-| cascode_headroom_toggled | at least 50 mV | 65.98 mV | slow_cold | extracted core, schematic rest |
-| model_vagc | at most 20 mV | 5.752 mV | fast_cold | model against extracted core, schematic rest |
-| model_settling | at most 20 % | 4.95 % | typical | model against extracted core, schematic rest |
-| model_vagc_test | at most 20 mV | 4.965 mV | slow_hot | model against extracted core, schematic rest |
+| cascode_headroom_toggled | at least 50 mV | 65.97 mV | slow_cold | extracted core, schematic rest |
+| model_vagc | at most 20 mV | 4.531 mV | fast_cold | model against extracted core, schematic rest |
+| model_settling | at most 20 % | 9.05 % | typical | model against extracted core, schematic rest |
+| model_vagc_test | at most 20 mV | 3.699 mV | typical | model against extracted core, schematic rest |
 | offset_loop_stability | at least 45 deg | 69.56 deg | fast_cold | extracted core, schematic rest |
 | offset_loop_crossover | at most 5.3 MHz | 3.906 MHz | fast_cold | extracted core, schematic rest |
 | offset_dark_mismatch | at least -7.5 and at most 7.5 mV | -4.531 to 4.49 mV | slow_cold, 3sigma of 30 samples, fast_cold, 3sigma of 30 samples | extracted core, schematic rest |
-| offset_full_mismatch | at least -7.5 and at most 7.5 mV | -4.49 to 4.475 mV | slow_cold, 3sigma of 30 samples, fast_cold, 3sigma of 30 samples | extracted core, schematic rest |
-| drop_mismatch_fast_cold | at least 14.7 and at most 29.3 mV | 18.99 to 32.64 mV | fast_cold, 3sigma of 30 samples, fast_cold, 3sigma of 30 samples | extracted core, schematic rest |
-| drop_mismatch_slow_cold | at least 21.7 and at most 43.2 mV | 21.06 to 39.06 mV | slow_cold, 3sigma of 30 samples, slow_cold, 3sigma of 30 samples | extracted core, schematic rest |
-| drop_20u_mismatch_slow_cold | at least 18.2 and at most 36.2 mV | 16.02 to 36.48 mV | slow_cold, 3sigma of 30 samples, slow_cold, 3sigma of 30 samples | extracted core, schematic rest |
+| offset_full_mismatch | at least -7.5 and at most 7.5 mV | -4.5 to 4.476 mV | slow_cold, 3sigma of 30 samples, fast_cold, 3sigma of 30 samples | extracted core, schematic rest |
+| drop_mismatch_fast_cold | at least 14.7 and at most 29.3 mV | 18.14 to 31.37 mV | fast_cold, 3sigma of 30 samples, fast_cold, 3sigma of 30 samples | extracted core, schematic rest |
+| drop_mismatch_slow_cold | at least 21.7 and at most 43.2 mV | 19.15 to 36.86 mV | slow_cold, 3sigma of 30 samples, slow_cold, 3sigma of 30 samples | extracted core, schematic rest |
+| drop_20u_mismatch_slow_cold | at least 18.2 and at most 36.2 mV | 14.76 to 34.9 mV | slow_cold, 3sigma of 30 samples, slow_cold, 3sigma of 30 samples | extracted core, schematic rest |
 
 The rows after `flow_hold` are the project's own: regulation of every AGC
 state, the input and gate limits, the settling target, the known answer for
@@ -109,25 +104,30 @@ The core also has a configuration of its own, `signoff/core.toml`, which
 runs the kit's DRC deck, LVS with Magic and netgen, the extraction, and one
 row on the core alone: its bandwidth in a bench that drives it as the
 photodiode does and loads it as the post-amplifier does (at least 700 MHz;
-841 MHz at slow_hot and 978 MHz at typical in the same CI run, which ended
+843 MHz at slow_hot and 979 MHz at typical in the same CI run, which ended
 SIGNOFF PASS core).
 
-After extraction the thinnest margins are the clamp headroom at fast_cold
-(22.7 mV over its row), the peaking at fast_cold (0.52 dB under), the
-swing span at fast_cold (1.12 dB under), the AGC settling at slow_hot
-(31 ns) and the supply rejection at slow_cold (1.93 dB over). The output
-offset loop moved several figures: the supply rejection at slow_cold rose
-from 20.97 to 21.93 dB, the transimpedance read at 10 MHz at fast_cold from
-68.64 to 69.48 dBOhm and the peaking at fast_cold fell from 1.66 to
-1.48 dB, while the eye at fast_cold fell from 78.1 to 75.8 % and the power
-rose from 8.03 to 8.28 mW. Over 30 seeds the output offset stays within
--4.5 to +4.5 mV at 3 sigma against its 7.5 mV row, and the drop that the
-AGC holds spreads by 2.3 to 3.4 mV (one sigma), wider than its rows allow;
-those three rows and the other open items stand in `signoff/pending`. The
-frontend bench runs each light level on its own receiver, so that a seed
-is one die at both levels: over 8 seeds at fast_cold the eye stays within
-72.9 to 75.9 % and the span within 1.77 to 3.20 dB. The design notes give
-each margin, what was tried to raise it, and the seeded runs.
+After extraction the thinnest margins are the cascode headroom at
+slow_cold (14.8 mV over its row, 16.0 mV with the DAC toggling), the clamp
+headroom at fast_cold (22.5 mV), the peaking at fast_cold (0.50 dB under),
+the AGC settling at slow_hot (31 ns) and the supply rejection over
+mismatch at slow_cold (2.46 dB over at the worst of 30 seeds). Two faults
+found at further corners and seeds were mended in this design. The
+detector OTA's cascode gates now come from VDD through an RC, which took
+the supply rejection at slow_cold from 21.93 to 25.56 dB nominal and from
+19.46 to 22.46 dB at the worst seed. The floor follower's reference now
+runs at a quarter of the follower's density, which keeps the shunt FET off
+in the dark at 85 C: the swing span at ff, bcs, 1.32 V, 85 C fell from
+5.02 to 1.94 dB, and over every crossing of `benches/crossings.toml` the
+span is 1.94 dB at most (`signoff sim` of the frontend bench). Over 30
+seeds the output offset stays within -4.5 to +4.5 mV at 3 sigma against
+its 7.5 mV row, and the drop that the AGC holds spreads by 2.2 to 3.4 mV
+(one sigma), wider than its rows allow; those three rows and the other
+open items stand in `signoff/pending`. The frontend bench runs each light
+level on its own receiver, so that a seed is one die at both levels: the
+span stays within 0.48 to 1.12 dB over 8 seeds at fast_cold and 0.82 to
+1.59 dB over 10 seeds at slow_cold. The design notes give each margin,
+what was tried to raise it, and the seeded runs.
 
 The full table, with every corner, is `build/signoff/gulrx/spec/table.md`
 after a run, and the datasheet (`doc/datasheet.rst`) gives every corner. The
@@ -203,9 +203,9 @@ OpenROAD flow. The mission benches carry only the sequencer's output gate,
 through which TEST_EN low holds the test parts off, and `make testmode`
 runs the whole gate-level sequencer. The real-number model takes its
 parameters from block simulations at each corner. What is not met is listed
-in `signoff/pending`: the AGC_ACT trip, the swing span and the held drop
-over mismatch, the cascode headroom in test mode at one crossing, and the
-AGC crossover band.
+in `signoff/pending`: the AGC_ACT trip and the held drop over mismatch, the
+swing span over the 30 seeds of `make corners` (not yet run), the cascode
+headroom in test mode at one crossing, and the AGC crossover band.
 The datasheet is `doc/datasheet.rst`.
 
 ## Layout of the repository

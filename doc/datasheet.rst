@@ -381,7 +381,7 @@ These are listed in ``signoff/pending`` and are not met.
   spreads by 2.2 to 3.4 mV (one sigma), wider than the span budget of its
   rows, which assume that the 40 uA p-p swing does not follow it.
 - Cascode headroom in test mode at the crossing of ff transistors with wcs
-  resistors at 85 C and 1.14 V: 33 mV over Vdsat against 50 mV, in the on
+  resistors at 85 C and 1.14 V: 30.9 mV over Vdsat against 50 mV, in the on
   half of code 3.
 - The AGC loop crossover falls under the 1.5 to 3 MHz band aimed for in
   part of the states at the slow corners, to 0.93 MHz at slow_hot. Phase

@@ -520,9 +520,18 @@ design of commit f7c304d (extracted core), gives these swing spans:
      - 1.07, 0.65, 0.14
      - 2.40, 1.88, 0.81 (on 0381156)
 
-The other benches were not run at the three new crossings. Over 10 seeds
-at slow_cold the span runs from 0.82 to 1.59 dB and the eye from 78.7 to
-82.7 % (same design and command, ``--samples 10``).
+Over 10 seeds at slow_cold the span runs from 0.82 to 1.59 dB and the eye
+from 78.7 to 82.7 % (same design and command, ``--samples 10``). The other
+benches of the configuration, all but model, sequencer and flow, were run
+once at all eight crossings on the same design: every row is met but the
+two test-mode rows listed in ``signoff/pending``. AGC_ACT stays low at
+code 3 at fs, -20 C, 1.32 V, as before, and the cascode headroom with the
+DAC toggling at ff, wcs, 85 C is 30.9 mV, against 33.4 mV before the floor
+follower's fix (trip bench on 8464ac4), because the test-mode floor now
+sits deeper. The transimpedance is 67.30 dBOhm at worst (ss, bcs, 85 C) and
+67.50 dBOhm at ff, bcs, 85 C, 1.14 V. At fs, -20 C, 1.32 V the peaking and
+stability benches first failed to find the operating point at 250 uA DC
+(see "Stiffer operating point" under Design failures).
 
 The rest of this section is from ``make corners JOBS=8`` on commit
 0381156, which ran alone on the machine's 8 cores until its trip seeds and
@@ -1185,6 +1194,18 @@ Floor follower at the wrong density
    0.14 V. MFR at 20 um with RSH kept gave about the same spans at the hot
    corners, but 1.59 dB at slow_cold, where the 40 uA p-p swing now lies
    over the 1.2 mA p-p swing, against 1.10 dB with the chosen sizes.
+
+Stiffer operating point
+   After the floor follower's fix the peaking and stability benches at
+   fs, -20 C, 1.32 V stopped at the operating point of 250 uA DC, after
+   gmin and source stepping. The floor follower now leaks less current
+   onto VAGC above the floor, so the AGC loop's DC gain is higher (the
+   model fit's threshold slope at typical fell from 35 to 7 mV/V) and the
+   operating point stiffer. The solution exists and lies between its
+   neighbours (VAGC 1.186 V against 1.179 V at 225 uA): Newton converges
+   to it with 1000 direct iterations instead of 100. The sign-off options
+   now carry ``itl1=1000``; runs that converged before follow the same
+   path and print the same figures.
 
 Detector cascodes gated from VDD
    The supply rejection over 30 seeds at 600 uA DC and slow_cold missed

@@ -252,7 +252,7 @@ core was simulated from its extracted layout.
        slow_cold the on half left the cascode 10 mV over its Vdsat.
      - serious
      - The ``trip`` bench drives the DAC code pins of the analog ``receiver`` through kit inverters, toggling with TCLK, holds code 2 and then code 3 for 32 cycles each, and samples AGC_ACT at the end of each hold. A bench light source adds the DAC's own error allowance to code 2 and takes it from code 3, in phase with the toggle (three standard deviations of each code's current over 30 seeds of the DAC error testbench). The comparator was re-centred on the depth reached with the DAC toggling. A probe copy of the input device gives the cascode headroom in the on half.
-     - Rows ``trip_low_at_code2``, ``trip_high_at_code3`` and ``cascode_headroom_toggled`` at every locked corner in CI: met, with 66 mV of cascode headroom at slow_cold. Not met over mismatch: in 30 seeds at slow_cold (``make corners``, trip only) AGC_ACT is high at code 2 in 2 seeds and low at code 3 in 6. At the crossings AGC_ACT stays low at code 3 at fs, -20 C, and the headroom is 33 mV at ff, wcs, 85 C. All three are listed in ``signoff/pending``.
+     - Rows ``trip_low_at_code2``, ``trip_high_at_code3`` and ``cascode_headroom_toggled`` at every locked corner in CI: met, with 66 mV of cascode headroom at slow_cold. Not met over mismatch: in 30 seeds at slow_cold (``make corners``, trip only) AGC_ACT is high at code 2 in 2 seeds and low at code 3 in 6. At the crossings AGC_ACT stays low at code 3 at fs, -20 C, and the headroom is 30.9 mV at ff, wcs, 85 C. All three are listed in ``signoff/pending``.
    * - FC-9
      - On a fresh machine ``make tia`` needed packages that only the CI
        script installed.

@@ -133,7 +133,7 @@ are judged once, at typical. The supply rejection over mismatch gives the
 range over 30 fixed seeds at each locked corner, and the offset and drop
 rows over mismatch give mean +- 3 sigma over 30 seeds at the corners they
 run at. The figures are from the
-``signoff run`` that ``.ci/run`` made in a fresh clone of commit 9489cc4,
+``signoff run`` that ``.ci/run`` made in a fresh clone of commit 446dcb2,
 which met every row but the three held drop rows listed under Known
 limits.
 
@@ -211,7 +211,7 @@ within the 600 ns run, and a clamp above its deepest state.
 The table gives the loop's crossover and phase margin over the AGC states
 from onset to 600 uA DC, from the ``stability`` bench (double injection at
 the integrator output, and at each input device for the TIA loops), in the
-``signoff run`` that ``.ci/run`` made in a fresh clone of commit 9489cc4.
+``signoff run`` that ``.ci/run`` made in a fresh clone of commit 446dcb2.
 
 .. include:: loop.rst
 

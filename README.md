@@ -30,14 +30,17 @@ AGC without light.
 ## Results
 
 Every figure below is from the `signoff run signoff/gulrx.toml` that
-`.ci/run` made in a fresh clone of commit 9489cc4 with an empty HOME,
+`.ci/run` made in a fresh clone of commit 446dcb2 with an empty HOME,
 written out by `python3 benches/results_table.py` from that run's
 `spec/values.csv`. The run ended SIGNOFF PASS core and SIGNOFF OPEN gulrx:
 43 of 46 rows met, the three missed being the held drop rows in
 `signoff/pending`, and the three planted faults caught. The whole `.ci/run`
-took 16.7 minutes and 104.5 CPU minutes (user and system time) on 8 cores,
-alone on the machine; on 2 cores that would be near an hour, an estimate
-from the CPU time that was not run. The drawn core (both TIAs, both shunt branches and
+took 22.9 minutes and 137.7 CPU minutes (user and system time) on 8 cores,
+alone on the machine; on 2 cores that would be over an hour, an estimate
+from the CPU time that was not run. The same run on commit 9489cc4, before
+the sign-off options took `itl1=1000`, printed the same figures in 16.7
+minutes and 104.5 CPU minutes; where the difference comes from was not
+measured. The drawn core (both TIAs, both shunt branches and
 the post-amplifier input pair) is simulated from its extracted layout, with
 capacitance only, and the other cells as schematics. The worst value over
 the corners typical, slow_hot, slow_cold and fast_cold is given, with its
@@ -172,7 +175,7 @@ to show that the AGC needs no clock. `make check` is what CI runs.
 |---|---|
 | `make core` | draws the core with `layout/core.tcl` in Magic into `build/core/core.gds` |
 | `make lvs` | matches the drawn core with its schematic and writes `build/extracted/core.spice` |
-| `make corners` | runs the benches once at the crossing corners, the frontend and offsets benches over 30 seeds at slow_cold and fast_cold, the trip bench over 30 seeds at slow_cold and `TRIP_CORNER` of `benches/run_corners.py`, and the DAC error bench over 30 seeds at typical, into `build/corners/table.md`, with a table of each seeded figure's mean, sigma, worst seed and 3 sigma against its target, and `build/corners/seeds.csv`, from which `benches/mismatch_table.py` writes the datasheet's mismatch table (about three hours on 8 cores, estimated from the bench run times) |
+| `make corners` | runs the benches once at the crossing corners, the frontend and offsets benches over 30 seeds at slow_cold and fast_cold, the trip bench over 30 seeds at slow_cold and `TRIP_CORNER` of `benches/run_corners.py`, and the DAC error bench over 30 seeds at typical, into `build/corners/table.md`, with a table of each seeded figure's mean, sigma, worst seed and 3 sigma against its target, and `build/corners/seeds.csv`, from which `benches/mismatch_table.py` writes the datasheet's mismatch table (about three and a half hours on 8 cores, estimated from the bench run times) |
 | `make model` | runs the model bench at typical: block simulations, the model in Icarus and the transistors at 600 uA p-p |
 | `make testmode` | runs the tester sequence on transistors with the gate-level sequencer at every locked corner, into `build/testmode/table.md` |
 | `make sweeps` | swing against level, dark-to-light steps and 2 mA p-p overload on transistors at typical, and the model's longer records, into `build/sweeps/table.md` |

@@ -118,18 +118,20 @@ mismatch at slow_cold (2.46 dB over at the worst of 30 seeds). Two faults
 found at further corners and seeds were mended in this design. The
 detector OTA's cascode gates now come from VDD through an RC, which took
 the supply rejection at slow_cold from 21.93 to 25.56 dB nominal and from
-19.46 to 22.46 dB at the worst seed. The floor follower's reference now
+19.46 dB (`signoff sim` of the psrr bench on 2fd4874) to 22.46 dB at the
+worst seed. The floor follower's reference now
 runs at a quarter of the follower's density, which keeps the shunt FET off
 in the dark at 85 C: the swing span at ff, bcs, 1.32 V, 85 C fell from
 5.02 to 1.94 dB, and over every crossing of `benches/crossings.toml` the
-span is 1.94 dB at most (`signoff sim` of the frontend bench). Over 30
+span is 1.94 dB at most (`signoff sim` of the frontend bench on the
+design of f7c304d, extracted core). Over 30
 seeds the output offset stays within -4.5 to +4.5 mV at 3 sigma against
 its 7.5 mV row, and the drop that the AGC holds spreads by 2.2 to 3.4 mV
 (one sigma), wider than its rows allow; those three rows and the other
 open items stand in `signoff/pending`. The frontend bench runs each light
 level on its own receiver, so that a seed is one die at both levels: the
 span stays within 0.48 to 1.12 dB over 8 seeds at fast_cold and 0.82 to
-1.59 dB over 10 seeds at slow_cold. The design notes give each margin,
+1.59 dB over 10 seeds at slow_cold (same design and command). The design notes give each margin,
 what was tried to raise it, and the seeded runs.
 
 The full table, with every corner, is `build/signoff/gulrx/spec/table.md`

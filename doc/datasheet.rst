@@ -137,6 +137,19 @@ run at. The figures are from the
 which met every row but the three held drop rows listed under Known
 limits.
 
+The swing of the swing_span row is the mean of the one levels less the
+mean of the zero levels of OUTP - OUTN at the sampling phase, read over the
+last PRBS7 period (the last 101.6 ns of a 600 ns run from power-up at
+40 uA and at 1.2 mA p-p). The peak-to-peak excursion over the same window
+is larger, because it holds the overshoot and, at 40 uA p-p, an AGC that
+is still settling, and its span between 40 uA and 1.2 mA p-p fails 3 dB at
+slow_cold: 188.5 mV against 127.9 mV, 3.37 dB, with VAGC still moving by
+20.4 mV in the window at 40 uA p-p (``signoff sim signoff/gulrx.toml
+frontend --corner slow_cold`` on commit 2b04174, extracted core; the
+excursion is the largest less the smallest value of ``diff_40u`` and
+``diff_1m2`` in its ``frontend.dat`` from 498.4 to 600 ns, read by a short
+script not kept in the repository, at this corner alone).
+
 .. include:: electrical.rst
 
 Offsets over mismatch

@@ -97,6 +97,12 @@ corner. The datasheet gives every corner.
 | drop_mismatch_slow_cold | at least 21.7 and at most 43.2 mV | 19.15 to 36.86 mV | slow_cold, 3sigma of 30 samples, slow_cold, 3sigma of 30 samples | extracted core, schematic rest |
 | drop_20u_mismatch_slow_cold | at least 18.2 and at most 36.2 mV | 14.76 to 34.9 mV | slow_cold, 3sigma of 30 samples, slow_cold, 3sigma of 30 samples | extracted core, schematic rest |
 
+The swing of `swing_span` is the eye amplitude: the mean of the one levels
+less the mean of the zero levels of OUTP - OUTN at the sampling phase over
+the last PRBS7 period. The peak-to-peak excursion is larger, and its span
+fails 3 dB at slow_cold (the datasheet, Electrical characteristics, gives
+the run).
+
 The rows after `flow_hold` are the project's own: regulation of every AGC
 state, the input and gate limits, the settling target, the known answer for
 the noise row, the architecture's DC table, the AGC_ACT trip with the test

@@ -209,9 +209,10 @@ their difference with a threshold of 30 mV, made by a mirrored current in
 an rppd so that it follows the resistor corner. The integrator drives VAGC,
 the gate of both shunt FETs, so the loop holds the mean drop at the
 threshold, and the output swing near twice the threshold times the
-post-amplifier gain. In ``make sweeps`` (named under Long sweeps) VAGC is
-at its floor at 10 uA p-p, has just left it at 20 uA p-p, and the swing at
-40 uA p-p is within 0.7 dB of its level at 600 uA p-p.
+post-amplifier gain. In ``make sweeps`` (named under Long sweeps) VAGC
+ends 12 mV above its dark level at 10 uA p-p and 32 mV above it at 20 uA
+p-p, both under the shunt FET's turn-on, and the swing at 40 uA p-p is
+0.35 dB above its level at 600 uA p-p.
 
 The integrator is a degenerated OTA with a Gm near 95 uS into 2.4 pF,
 running on VDDH with HV cascodes, because the shunt FET's gate needs more
@@ -321,12 +322,12 @@ after 1 us of dark at three levels, and 2 mA p-p of overload with the peak
 stress of every gate. It then runs the model, with the model bench's
 parameters at typical, on a finer grid of levels and over a 12 us record
 that is too long for the transistors. The figures below are from
-``make sweeps``: the transistor runs on the design of commit 058dee2 (its
-analog cells and the mission top level with the sequencer's output gate,
-unchanged since), and the model records on commit e9219df. In a fresh
-clone of commit 5ce51b6, ``make sweeps JOBS=3`` (29.5 minutes, 78 CPU
-minutes) gave the same table and model records, and ``make model``
-(3.3 minutes) the same model figures at typical.
+``make sweeps JOBS=3`` on commit 3650734 (the design of the last sign-off
+run; 11.7 minutes and 32 CPU minutes for the transistor runs, which
+stopped before the model step on the sign-off tool's unit check of the
+model's VAGC error, 0.514 mV at typical; the model bench and the model
+records were then run by hand with the sign-off options that followed
+(``as_printed``) and gave the same figures that the bench prints).
 
 .. include:: sweeps.rst
 
@@ -334,17 +335,18 @@ minutes) gave the same table and model records, and ``make model``
 
 .. image:: model_long_typical.png
 
-The swing is regulated near 95 to 112 mV from 100 uA to 2 mA p-p and falls
-below AGC onset (about 34 uA p-p) in proportion to the light. Under 2 mA p-p
-the input peaks at 1.06 V. The highest stress on a thin-oxide device is
-1.30 V (gate to source of the inverter after the comparator's StrongARM
-latch, whose input rises 0.1 V above the 1.2 V supply at some instant of
-the run; the cause was not traced) and on a thick-oxide device 3.31 V (a test
-DAC switch at VDDH 3.3 V). After a dark-to-light step, VAGC settles within
-10 mV in 244 ns at 40 uA p-p, 201 ns at 1.2 mA p-p and 185 ns at 2 mA p-p.
-In the model's long record, VAGC settles 198 ns after 1.2 mA p-p arrives,
-returns to its floor 435 ns after the light goes, and settles 421 ns after
-40 uA p-p arrives.
+The swing is regulated near 94 to 112 mV from 40 uA to 2 mA p-p. Below
+that it follows the light, 3.1 mV per uA p-p at 10 and 20 uA p-p, which
+reaches the regulated 95 mV near 31 uA p-p. At 40 uA p-p the AGC is
+the slowest to settle: 444 ns from power-up and 431 ns after a dark-to-light
+step, against 201 to 271 ns at 600 uA to 2 mA p-p. Under 2 mA p-p the
+input peaks at 1.06 V. The highest stress on a thin-oxide device is
+1.31 V (gate to drain of the inverter after the comparator's StrongARM
+latch, whose input rises 0.11 V above the 1.2 V supply at some instant of
+the run; the cause was not traced) and on a thick-oxide device 3.31 V (a
+test DAC switch at VDDH 3.3 V). In the model's long record, VAGC settles
+214 ns after 1.2 mA p-p arrives, returns to its floor 511 ns after the
+light goes, and settles 749 ns after 40 uA p-p arrives.
 
 Application notes
 -----------------

@@ -74,7 +74,7 @@ First review of the plan
        test mode), taken from a copy of the FET. A limiter from IN into the
        input device's drain holds IN with no supply.
      - ``frontend`` prints peak V(IN), peak VAGC and shunt Vgs, and the 40 uA
-       engagement time, and ``powerup`` runs each supply late. Met with the extracted core: peak V(IN) 0.97 V, peak VAGC 1.39 V (slow_cold), 40 uA engagement after 120 to 192 ns (engagement measured before the floor was raised, not since). The 2 mA and dark-to-light runs of ``make sweeps`` are not built yet.
+       engagement time, and ``powerup`` runs each supply late. Met with the extracted core: peak V(IN) 0.97 V, peak VAGC 1.39 V (slow_cold), 40 uA engagement after 120 to 192 ns (engagement measured before the floor was raised, not since). ``make sweeps`` runs 2 mA p-p and dark-to-light steps at typical: peak V(IN) 1.06 V at 2 mA p-p, VAGC settled 187 to 431 ns after the light (datasheet, Long sweeps).
    * - DR-7
      - A rhigh integrator spans 75 to 153 ns and the plant gain spreads 2.6:1,
        so the crossover ranges from 1 to 5 MHz.

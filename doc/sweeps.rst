@@ -7,85 +7,100 @@
      - Eye about 0 V (%)
      - Mean (mV)
      - VAGC settled (ns)
+     - VAGC at the end (V)
      - Peak V(IN) (V)
    * - level
      - 10 uA
-     - 31.4
-     - 85.0
-     - 0.18
-     - 119 (floor)
+     - 30.8
+     - 83.8
+     - 0.15
+     - 124
+     - 0.877
      - 0.631
    * - level
      - 20 uA
-     - 58.1
-     - 84.3
-     - 0.14
-     - 148 (floor)
+     - 60.7
+     - 84.0
+     - 0.36
+     - 167
+     - 0.897
      - 0.634
    * - level
      - 40 uA
-     - 88.3
-     - 82.2
-     - 0.44
-     - 294
-     - 0.639
+     - 98.2
+     - 81.4
+     - 1.61
+     - 444
+     - 0.987
+     - 0.640
    * - level
      - 100 uA
-     - 96.5
-     - 78.8
-     - 1.99
-     - 288
-     - 0.651
+     - 96.1
+     - 79.9
+     - 4.04
+     - 329
+     - 1.077
+     - 0.654
    * - level
      - 300 uA
-     - 95.1
+     - 93.9
      - 80.1
-     - 0.77
-     - 277
-     - 0.682
+     - 2.41
+     - 279
+     - 1.148
+     - 0.688
    * - level
      - 600 uA
-     - 95.8
-     - 80.8
-     - 0.39
-     - 273
-     - 0.751
+     - 94.3
+     - 80.5
+     - 2.11
+     - 271
+     - 1.197
+     - 0.754
    * - level
      - 1.2 mA
-     - 101.3
-     - 81.1
-     - 0.06
-     - 265
+     - 100.2
+     - 81.2
+     - 1.83
+     - 263
+     - 1.250
      - 0.902
    * - level
      - 2 mA
-     - 111.6
-     - 82.0
-     - -0.65
+     - 112.0
+     - 81.7
+     - 1.67
      - 253
+     - 1.289
      - 1.060
    * - step after 1 us dark
      - 40 uA
-     - 88.2
-     - 82.2
-     - 0.48
-     - 244 after the light
-     - 0.640
+     - 97.5
+     - 81.3
+     - 2.05
+     - 431 after the light
+     - 0.990
+     - 0.641
    * - step after 1 us dark
      - 1.2 mA
-     - 101.6
-     - 80.7
-     - -0.12
+     - 100.6
+     - 80.9
+     - 1.66
      - 201 after the light
-     - 0.779
+     - 1.250
+     - 0.794
    * - step after 1 us dark
      - 2 mA
-     - 111.7
-     - 81.6
-     - -0.83
-     - 185 after the light
-     - 0.835
+     - 112.0
+     - 81.8
+     - 1.68
+     - 187 after the light
+     - 1.289
+     - 0.855
 
-The level runs time VAGC from the supply ramp. Below AGC onset (10 and
-20 uA p-p) VAGC stays at its floor and the time is that of the bias start.
-Typed from ``build/sweeps/table.md`` of the run named above.
+The level runs time VAGC from the supply ramp and read the last PRBS7
+period of a 600 ns run; the steps read the last period of a 1.6 us run.
+VAGC sits at 0.865 V after 1 us of dark. At 10 and 20 uA p-p it ends 12
+and 32 mV above that, still under the shunt FET's turn-on, so the swing
+follows the light. The figures are those of ``build/sweeps/table.md`` of
+the run named above, rounded.

@@ -322,12 +322,9 @@ after 1 us of dark at three levels, and 2 mA p-p of overload with the peak
 stress of every gate. It then runs the model, with the model bench's
 parameters at typical, on a finer grid of levels and over a 12 us record
 that is too long for the transistors. The figures below are from
-``make sweeps JOBS=3`` on commit 3650734 (the design of the last sign-off
-run; 11.7 minutes and 32 CPU minutes for the transistor runs, which
-stopped before the model step on the sign-off tool's unit check of the
-model's VAGC error, 0.514 mV at typical; the model bench and the model
-records were then run by hand with the sign-off options that followed
-(``as_printed``) and gave the same figures that the bench prints).
+``make sweeps JOBS=3`` in a fresh clone of commit d6c8a6b, whose circuit is
+that of the sign-off run named under Electrical characteristics (13.7
+minutes, 37.8 CPU minutes on 8 cores, exit 0).
 
 .. include:: sweeps.rst
 

@@ -333,8 +333,8 @@ minutes, 37.8 CPU minutes on 8 cores, exit 0).
 .. image:: model_long_typical.png
 
 The swing is regulated near 94 to 112 mV from 40 uA to 2 mA p-p. Below
-that it follows the light, 3.1 mV per uA p-p at 10 and 20 uA p-p, which
-reaches the regulated 95 mV near 31 uA p-p. At 40 uA p-p the AGC is
+that it follows the light, 3.0 to 3.1 mV per uA p-p at 10 and 20 uA p-p,
+which reaches the regulated 95 mV near 31 uA p-p. At 40 uA p-p the AGC is
 the slowest to settle: 444 ns from power-up and 431 ns after a dark-to-light
 step, against 187 to 271 ns at 600 uA to 2 mA p-p (the settling row of
 the specification is at 1.2 mA p-p). Under 2 mA p-p the

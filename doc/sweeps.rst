@@ -100,7 +100,7 @@
 
 The level runs time VAGC from the supply ramp and read the last PRBS7
 period of a 600 ns run; the steps read the last period of a 1.6 us run.
-VAGC sits at 0.865 V after 1 us of dark. At 10 and 20 uA p-p it ends 12
-and 32 mV above that, still under the shunt FET's turn-on, so the swing
-follows the light. The figures are those of ``build/sweeps/table.md`` of
-the run named above, rounded.
+At 10 and 20 uA p-p VAGC ends 12 and 32 mV above its level after 1 us of
+dark, 0.865 V (``vagc_dark_v`` in the step runs' logs), still under the
+shunt FET's turn-on, so the swing follows the light. The other figures are
+those of ``build/sweeps/table.md`` of the run named above, rounded.

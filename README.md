@@ -43,8 +43,9 @@ minutes and 104.5 CPU minutes; where the difference comes from was not
 measured. The latest `.ci/run`, in a fresh clone of commit 07d4398 (the
 same circuit, with the model bench's VAGC errors declared as printed in
 mV) with an empty HOME, printed the same table, exited 0 and took 24.7
-minutes and 149.2 CPU minutes on 8 cores, alone on the machine. The drawn core (both TIAs, both shunt branches and
-the post-amplifier input pair) is simulated from its extracted layout, with
+minutes and 149.2 CPU minutes on 8 cores, alone on the machine. The
+drawn core (both TIAs, both shunt branches and the post-amplifier input
+pair) is simulated from its extracted layout, with
 capacitance only, and the other cells as schematics. The worst value over
 the corners typical, slow_hot, slow_cold and fast_cold is given, with its
 corner. The datasheet gives every corner.
